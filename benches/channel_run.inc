@@ -21,14 +21,31 @@ Cmode mode 0 50f
 * SEARCH LOGIC
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/search_cosim.vvp"]
 .model to_bit adc_bridge in_low={vdd/2} in_high={vdd/2}
-.model to_volt dac_bridge out_low=0 out_high={vdd} t_rise=100n t_fall=100n
+.model to_volt dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 Abridge_in [lo hi mode rstn clk] [lo_d hi_d mode_d rstn_d clk_d] to_bit
 Alogic [lo_d hi_d mode_d rstn_d clk_d]
 + [under_d over_d lock_d gain2_d gain1_d gain0_d g4_d g3_d g2_d g1_d g0_d
 +  c2_d c1_d c0_d byp_d stb_d ph_d] logic
 Abridge_out [under_d over_d lock_d gain2_d gain1_d gain0_d g4_d g3_d g2_d g1_d g0_d
 +  c2_d c1_d c0_d byp_d stb_d ph_d]
-+ [under over lock gain2 gain1 gain0 g4 g3 g2 g1 g0 c2 c1 c0 byp stb ph] to_volt
++ [under over lock gain2 gain1 gain0 g4_cell g3_cell g2_cell g1_cell g0_cell
++  c2_cell c1_cell c0_cell byp_cell stb_cell ph_cell] to_volt
+
+* LOGIC DRIVERS
+* Each logic output reaches the channel through the output resistance of a
+* sky130_fd_sc_hd__buf_1, 2.0 kOhm pulling down and 5.7 kOhm pulling up at tt
+* in the linear region, taken here as 4 kOhm.
+Rg4 g4_cell g4 4k
+Rg3 g3_cell g3 4k
+Rg2 g2_cell g2 4k
+Rg1 g1_cell g1 4k
+Rg0 g0_cell g0 4k
+Rc2 c2_cell c2 4k
+Rc1 c1_cell c1 4k
+Rc0 c0_cell c0 4k
+Rbyp byp_cell byp 4k
+Rstb stb_cell stb 4k
+Rph ph_cell ph 4k
 
 * CHANNEL
 Xdut vdd 0 iref mode elp eln outp outn ph byp stb c0 c1 c2 g0 g1 g2 g3 g4 hi lo channel

@@ -96,6 +96,16 @@ echo "midpoint_v = $&midpoint_v"
 echo "cms_v = $&cms_v"
 echo "cm_out_ua = $&out_ua"
 
+* TAIL MARGIN
+* VDS of the common-mode amplifier's tail against its VDSAT. The schematic's
+* device name is used, because the common-mode amplifier has no layout.
+let tail_vds = v(xv.xcore.xcm.tail)
+let tail_vdsat = @m.xv.xcore.xcm.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+if tail_vdsat gt 0
+  let cm_tail_margin_mv = 1000*(tail_vds - tail_vdsat)
+  echo "cm_tail_margin_mv = $&cm_tail_margin_mv"
+end
+
 * RETURN RATIO
 save av bv i(vi)
 ac dec 40 100 1g

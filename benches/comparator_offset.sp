@@ -2,34 +2,40 @@ comparator offset, strobed binary search on one mismatch sample
 .param vdd=1.8
 .param vdiff=90m
 
+.include ../spice/bias.spice
 .include ../spice/comparator.spice
 
 * SUPPLY AND BIAS
+* The comparator takes its current from the bias block, whose unused
+* outputs are tied to the far rail, where they stay saturated.
 Vsupply vdd 0 {vdd}
-Ibias vdd ib 10u
+Iref vdd iref 10u
+Xbias vdd 0 iref vdd vdd vdd ib 0 0 bias
 
 * THRESHOLDS AT THE VL TAPS
-* The string taps are driven through 4 kOhm, about the Thevenin resistance of
-* the references block at VLP and VLN.
+* The Thevenin resistance of the references string at VLP and VLN is
+* 21 x 19 / 40 of its 720 kOhm, about 180 kOhm.
 Vrefp refp_src 0 {vdd/2 + 45m}
 Vrefn refn_src 0 {vdd/2 - 45m}
-Rrefp refp_src refp 4k
-Rrefn refn_src refn 4k
-Crefp refp 0 20f
-Crefn refn 0 20f
+Rrefp refp_src refp 180k
+Rrefn refn_src refn 180k
+Crefp refp 0 10f
+Crefn refn 0 10f
 
-* INPUT PAIR
-* Driven through the demodulator's low-pass resistance and capacitance.
+* INPUTS
+* Driven as the demodulator's low-pass drives them: 2 MOhm a side into
+* 30 pF across, with the readout pins' 2 pF and wire load to ground.
 Vinp inp_src 0 {vdd/2 + vdiff/2}
 Vinn inn_src 0 {vdd/2 - vdiff/2}
-Rinp inp_src inp 100k
-Rinn inn_src inn 100k
-Cinp inp 0 1p
-Cinn inn 0 1p
+Rinp inp_src inp 2meg
+Rinn inn_src inn 2meg
+Cdiff inp inn 30p
+Cinp inp 0 2.04p
+Cinn inn 0 2.04p
 
 * STROBE
 Vstb stb_src 0 pulse(0 {vdd} 2u 2n 2n 2u 10u)
-Rstb stb_src stb 1k
+Rstb stb_src stb 4k  $ logic driver
 
 * DEVICE UNDER TEST
 Xdut vdd 0 ib inp inn refp refn stb out comparator

@@ -72,7 +72,7 @@ First review
      - major
      - LOCK only after a Hold dwell, and held low while OVER or UNDER is
        set.
-     - Open and short sequences in ``tests/search_directed.sh``, and the
+     - Open and short sequences in the directed test of the search logic (``tests/search_directed_tb.sv``), and the
        project rows open_over and open_lock on the whole channel
        (``channel_open``).
    * - R8
@@ -82,7 +82,7 @@ First review
      - minor
      - Too low when either strobe is below VL, too high only when both are
        above VH. Tau about 120 us.
-     - One-strobe sequences in ``tests/search_directed.sh``, and rows
+     - One-strobe sequences in the directed test of the search logic (``tests/search_directed_tb.sv``), and rows
        settle_load and readout_load at 100 Ohm at ss_cold. The model's
        decision records near VL and VH are pending.
 
@@ -116,7 +116,7 @@ These cases came from a second reading of the plan.
      - Too high at CODE above 0 returns to CODE 0, and every 32nd hold
        dwell above CODE 0 retries CODE 0.
      - The short-cleared and retry sequences in
-       ``tests/search_directed.sh``.
+       the directed test of the search logic (``tests/search_directed_tb.sv``).
    * - 3
      - The amplified PGA offset leaves a 5 kHz ripple on OUTP and OUTN of
        up to 38 % of a reading at 1 kOhm and 32 dB, so one sample is not

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 ROOT := $(CURDIR)
 
-.PHONY: all logic test logic-test channel clean
+.PHONY: all logic test logic-test channel crossings crossings-channel clean
 
 all: logic
 
@@ -38,6 +38,29 @@ channel: all $(VENV)/bin/python
 	$(VENV)/bin/python scripts/plot_search.py $(CHANNEL_RUN)/search.dat build/channel_search.png \
 		--title "channel_tissue, tt, 7.07 kOhm (schematic)"
 	@echo "search plot: build/channel_search.png"
+
+# CORNER CROSSINGS
+# Each block's shortest bench at the crossings of the supply, temperature and
+# process ranges that the sign-off corners leave out, then the whole channel
+# at its lowest loads at one crossing. Outside CI. A missed row still leaves
+# its table, so a failing crossing is recorded, not hidden.
+CROSSINGS := ss_low_cold ss_low_hot ff_low_hot ff_high_cold ss_passives_low ff_passives_high
+CROSSING_BENCHES := injector cm_loop cm_startup pga_loop pga_ota_dc pga_noise comparator_trip comparator_noise
+CROSSING ?= ss_low_hot
+
+crossings: all
+	for crossing in $(CROSSINGS); do \
+		signoff sim crossings/hiprange_sense.toml $(CROSSING_BENCHES) --corner $$crossing \
+			--out build/crossings/$$crossing > build/crossings_$$crossing.log 2>&1; \
+		tail -n 1 build/crossings_$$crossing.log; \
+	done
+	$(PYTHON) scripts/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings_table.rst
+
+crossings-channel: all
+	signoff sim crossings/hiprange_sense.toml channel_tissue --corner $(CROSSING) --at rload=1000 \
+		--out build/crossings/channel_tissue_$(CROSSING)
+	signoff sim crossings/hiprange_sense.toml channel_load --corner $(CROSSING) --at rload=100 \
+		--out build/crossings/channel_load_$(CROSSING)
 
 clean:
 	rm -rf build

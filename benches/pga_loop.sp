@@ -1,4 +1,5 @@
 * pga_loop: differential and common-mode loop gain of the PGA, both OTA loops broken
+.include ../spice/bias.spice
 .include ../spice/pga_ota.spice
 .include ../spice/pga.spice
 
@@ -20,10 +21,15 @@ Vcm cm 0 {vdd/2}
 * LOOP BREAKS
 * Tian's method: each copy breaks both OTA outputs from the network, with a
 * series voltage source (copies V) or a shunt current source (copies I),
-* driven in antiphase (D) or in phase (C).
+* driven in antiphase (D) or in phase (C). Each copy has its own bias block,
+* whose unused outputs sink into or source from 50 kOhm.
 .subckt loop_copy vdd mid cm g0 g1 g2 g3 g4 ap an bp bn
-IB1 ib1 0 10u
-IB2 ib2 0 10u
+Iref vdd iref 10u
+XBIAS vdd 0 iref ib1 ib2 ibn3 ibp1 ibp2 ibp3 bias
+Rbn3 vdd ibn3 50k
+Rbp1 ibp1 0 50k
+Rbp2 ibp2 0 50k
+Rbp3 ibp3 0 50k
 Rsp cm inp 1k
 Rsn cm inn 1k
 Cep inp 0 2p

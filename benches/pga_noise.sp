@@ -1,20 +1,29 @@
 * pga_noise: input-referred noise of the whole PGA at 32 dB, at 5 kHz
+.include ../spice/bias.spice
 .include ../spice/pga_ota.spice
 .include ../spice/pga.spice
 .include ../spice/demodulator.spice
 
 .param vdd=1.8
 
-* SUPPLY, BIAS, GAIN SELECT
+* SUPPLY, GAIN SELECT
 VDD vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
-IB1 ib1 0 10u
-IB2 ib2 0 10u
 VG0 g0 0 0
 VG1 g1 0 0
 VG2 g2 0 0
 VG3 g3 0 0
 VG4 g4 0 {vdd}
+
+* BIAS
+* The unused outputs sink into or source from 50 kOhm, which keeps them
+* saturated at 1.62 V.
+Iref vdd iref 10u
+XBIAS vdd 0 iref ib1 ib2 ibn3 ibp1 ibp2 ibp3 bias
+Rbn3 vdd ibn3 50k
+Rbp1 ibp1 0 50k
+Rbp2 ibp2 0 50k
+Rbp3 ibp3 0 50k
 
 * ELECTRODES
 * One floating source drives the two electrodes in antiphase, and two equal

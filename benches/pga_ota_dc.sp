@@ -1,21 +1,30 @@
 * pga_ota_dc: tail saturation margin of the PGA amplifiers with the electrodes at 0.95 V
+.include ../spice/bias.spice
 .include ../spice/pga_ota.spice
 .include ../spice/pga.spice
 .include ../spice/demodulator.spice
 
 .param vdd=1.8
 
-* SUPPLY, BIAS, GAIN SELECT
+* SUPPLY, GAIN SELECT
 * At 0 dB each amplifier is a follower: its output closes on its inverting
 * input through the tap switch.
 VDD vdd 0 {vdd}
-IB1 ib1 0 10u
-IB2 ib2 0 10u
 VG0 g0 0 {vdd}
 VG1 g1 0 0
 VG2 g2 0 0
 VG3 g3 0 0
 VG4 g4 0 0
+
+* BIAS
+* The unused outputs sink into or source from 50 kOhm, which keeps them
+* saturated at 1.62 V.
+Iref vdd iref 10u
+XBIAS vdd 0 iref ib1 ib2 ibn3 ibp1 ibp2 ibp3 bias
+Rbn3 vdd ibn3 50k
+Rbp1 ibp1 0 50k
+Rbp2 ibp2 0 50k
+Rbp3 ibp3 0 50k
 
 * ELECTRODES
 * Both at the highest electrode level through 1 kOhm, with 2 pF to ground.

@@ -2,9 +2,9 @@
 
 * UNIT RESISTOR
 * Every string section is a series chain of this one unit, so the gain ratios
-* depend on unit counts alone. About 125.6 Ohm, 796 units in the string.
+* depend on unit counts alone. About 248 Ohm, 796 units in the string.
 .subckt pga_unit A B VSS
-XR A B VSS sky130_fd_pr__res_high_po w=6 l=1.03  $ wide, so the head resistance stays small against the body
+XR A B VSS sky130_fd_pr__res_high_po w=3 l=1.03  $ about 200 kOhm in all, a light load on the amplifier outputs
 .ends pga_unit
 
 .subckt pga_seg5 A B VSS
@@ -116,9 +116,11 @@ XSN4 TN4 FBN ON4 OFF4 VDD VSS pga_switch
 * lead capacitors
 * The input pair puts about 0.5 pF on each inverting gate, which with tens of
 * kOhm of string leaves a pole under the GBW in common mode. These capacitors
-* carry the feedback past the string at high frequency.
-XCP OUTP FBP sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ about 1.6 pF
-XCN OUTN FBN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ matches XCP
+* carry the feedback past the string at high frequency. At 32 dB each one
+* also makes a pole with the upper string, so it is kept as small as the
+* margin at 8 dB allows.
+XCP OUTP FBP sky130_fd_pr__cap_mim_m3_1 w=23 l=23  $ about 1.07 pF
+XCN OUTN FBN sky130_fd_pr__cap_mim_m3_1 w=23 l=23  $ matches XCP
 
 Cw1 FBP VSS 15f  $ wire load
 Cw2 FBN VSS 15f  $ wire load

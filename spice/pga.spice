@@ -63,16 +63,16 @@ XS6 N5 B VSS pga_seg40
 * on at mid-supply, and the lead capacitor current through it cost 3.5 % of
 * gain at 32 dB.
 .subckt pga_switch A B ON OFF VDD VSS
-XMN A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.6 pd=8.6  $ with XMP well under 1 kOhm at mid-supply
-XMP A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.6 pd=32.6  $ shortest lvt pfet, width for hole mobility
+XMN A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ with XMP well under 1 kOhm at mid-supply
+XMP A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ shortest lvt pfet, width for hole mobility
 .ends pga_switch
 
 * LOGIC INPUT
 .subckt pga_logic_in IN ON OFF VDD VSS
-XMN1 OFF IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6  $ minimum drive, static select
-XMP1 OFF IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.6 pd=4.6  $ balanced with XMN1
-XMN2 ON OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6  $ second phase for the switch nfets
-XMP2 ON OFF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.6 pd=4.6  $ balanced with XMN2
+XMN1 OFF IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum drive, static select
+XMP1 OFF IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ balanced with XMN1
+XMN2 ON OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ second phase for the switch nfets
+XMP2 ON OFF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ balanced with XMN2
 .ends pga_logic_in
 
 * FEEDBACK NETWORK

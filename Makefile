@@ -1,9 +1,9 @@
 PYTHON ?= python3
 ROOT := $(CURDIR)
 
-.PHONY: all logic test logic-test channel clean
+.PHONY: all logic layout layout-plot test logic-test channel clean
 
-all: logic
+all: logic layout
 
 # LOGIC
 logic: build/search_cosim.vvp
@@ -18,6 +18,20 @@ logic-test: build/search_cosim.vvp
 	mkdir -p build/logic
 	sed "s|\$$ROOT|$(ROOT)|" tests/cases/search_smoke.sp > build/logic/search_smoke.sp
 	cd build/logic && ngspice -b search_smoke.sp | grep -E "^[a-z_]+ = "
+
+# LAYOUT
+# Always redrawn: it takes seconds, and a planted fault patches the script.
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep "comparator size" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png
 
 # TESTS
 test: all logic-test

@@ -1,4 +1,4 @@
-* Window comparator slice: cross-coupled lvt preamplifier, StrongARM latch and NAND SR latch.
+* Window comparator slice: cross-coupled lvt preamplifier, StrongARM latch and NOR SR latch.
 .subckt comparator VDD VSS IB INP INN REFP REFN STB OUT
 
 * BIAS MIRROR
@@ -9,15 +9,32 @@ XMTB tail_b IB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 p
 
 * INPUT PAIRS
 * Pair A takes INP against REFP and pair B takes REFN against INN, with drains
-* crossed so that each pair is balanced at its own trip point.
+* crossed so that each pair is balanced at its own trip point. Each device is
+* drawn as eight 15 um fingers in two common-centroid rows, which LVS merges.
 XMA1 pre_n INP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=2.5 as=34.8 ad=34.8 ps=240.58 pd=240.58  $ 300 um2 for offset, W/L 48 for weak inversion
 XMA2 pre_p REFP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=2.5 as=34.8 ad=34.8 ps=240.58 pd=240.58  $ matches XMA1
 XMB3 pre_n REFN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=2.5 as=34.8 ad=34.8 ps=240.58 pd=240.58  $ matches XMA1
 XMB4 pre_p INN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=2.5 as=34.8 ad=34.8 ps=240.58 pd=240.58  $ matches XMA1
 
 * LOADS
-XRL1 VDD pre_n VSS sky130_fd_pr__res_high_po w=1 l=360  $ about 120 kOhm, 0.6 V drop at 5 uA, wide for matching
-XRL2 VDD pre_p VSS sky130_fd_pr__res_high_po w=1 l=360  $ matches XRL1
+* Each load is eight 62.5 um units of the 1.41 um poly resistor in series,
+* interleaved with the other load in the layout: about 118 kOhm, 0.6 V at 5 uA.
+XRL1A VDD rl1_1 VSS sky130_fd_pr__res_high_po_1p41 l=62.5  $ 1.41 um wide for matching
+XRL1B rl1_1 rl1_2 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL1C rl1_2 rl1_3 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL1D rl1_3 rl1_4 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL1E rl1_4 rl1_5 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL1F rl1_5 rl1_6 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL1G rl1_6 rl1_7 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL1H rl1_7 pre_n VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL2A VDD rl2_1 VSS sky130_fd_pr__res_high_po_1p41 l=62.5  $ matches XRL1
+XRL2B rl2_1 rl2_2 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL2C rl2_2 rl2_3 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL2D rl2_3 rl2_4 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL2E rl2_4 rl2_5 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL2F rl2_5 rl2_6 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL2G rl2_6 rl2_7 VSS sky130_fd_pr__res_high_po_1p41 l=62.5
+XRL2H rl2_7 pre_p VSS sky130_fd_pr__res_high_po_1p41 l=62.5
 XCL1 pre_n VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ about 0.5 pF, limits noise bandwidth and absorbs kickback
 XCL2 pre_p VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ matches XCL1
 
@@ -64,14 +81,5 @@ XMQ4 q q_b q_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 
 * OUTPUT BUFFER
 XMO1 OUT q_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ drives about 10 fF
 XMO2 OUT q_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ drives about 10 fF
-
-* WIRE LOADS
-Cw1 pre_n VSS 20f  $ wire load
-Cw2 pre_p VSS 20f  $ wire load
-Cw3 tail_a VSS 10f  $ wire load
-Cw4 tail_b VSS 10f  $ wire load
-Cw5 clk VSS 10f  $ wire load
-Cw6 latch_a VSS 5f  $ wire load
-Cw7 latch_b VSS 5f  $ wire load
 
 .ends comparator

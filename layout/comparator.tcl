@@ -1,0 +1,468 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
+# Devices come from the kit's generators. Wiring is metal 1 vertical and metal 2
+# horizontal inside each block, with one metal 3 spine a net on the left.
+
+file mkdir build/layout
+cd build/layout
+foreach old [glob -nocomplain *.mag *.ext comparator.gds] {
+    file delete $old
+}
+drc off
+tech unlock *
+load comparator -quiet
+
+# UNITS AND VIAS
+proc q {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [q $x0] [q $y0] [q $x1] [q $y1]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    box [q [expr {$x - 0.14}]] [q [expr {$y - 0.14}]] [q [expr {$x + 0.14}]] [q [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box [q [expr {$x - 0.16}]] [q [expr {$y - 0.16}]] [q [expr {$x + 0.16}]] [q [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+# Metal 1 to local interconnect, on a vertical metal 1 stub.
+proc mcon {x y} {
+    rect li [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    box [q [expr {$x - 0.085}]] [q [expr {$y - 0.085}]] [q [expr {$x + 0.085}]] [q [expr {$y + 0.085}]]
+    sky130::mcon_draw vert
+}
+
+# Substrate (p) or well (n) tap row, drawn as the kit's guard rings are.
+proc tap_row {kind x0 x1 y} {
+    rect li $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect ${kind}sc [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect ${kind}sd $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+}
+
+# SPINES
+# One vertical metal 3 line a net, left of every block, in this order.
+set spine_nets {VSS VDD IB STB OUT INP INN REFP REFN tail_a tail_b stb_b clk q q_b}
+set spine_pitch 0.9
+set index 0
+foreach net $spine_nets {
+    set spine_x($net) [expr {1.0 + $index * $spine_pitch}]
+    incr index
+}
+set x_start [expr {1.0 + $index * $spine_pitch + 2.0}]
+
+# CHANNELS
+# Horizontal metal 2 tracks at a 0.7 um pitch, counted away from their row. An
+# entry "a|b" is one track shared by two nets on opposite sides of an axis.
+set track_pitch 0.7
+
+proc channel {name y direction nets} {
+    global channels track_pitch
+    set channels($name) [list $y $direction $nets]
+}
+
+proc track_y {name net} {
+    global channels track_pitch
+    lassign $channels($name) y direction nets
+    set index 0
+    foreach entry $nets {
+        if {$net in [split $entry |]} {
+            break
+        }
+        incr index
+    }
+    if {$index == [llength $nets]} {
+        error "net $net has no track in channel $name"
+    }
+    return [expr {$y + $direction * $index * $track_pitch}]
+}
+
+proc channel_edge {name} {
+    global channels track_pitch
+    lassign $channels($name) y direction nets
+    return [expr {$y + $direction * ([llength $nets] - 1) * $track_pitch}]
+}
+
+# A vertical metal 1 stub from a device terminal to its track. It ends on the
+# terminal side at y, so that a gate stub stays clear of the drain and source.
+proc stub {name net x y} {
+    global pins
+    set track [track_y $name $net]
+    if {$track < $y} {
+        rect m1 [expr {$x - 0.115}] [expr {$track - 0.16}] [expr {$x + 0.115}] $y
+    } else {
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$track + 0.16}]
+    }
+    via1 $x $track
+    lappend pins($name,$net) $x
+}
+
+# TRANSISTORS
+# One finger each, gate contact on top. x is the gate centre and y the bottom
+# of the diffusion. The generator centres its cell on the device, so the
+# placement is checked against the instance's bounding box.
+proc transistor {name type w l x y} {
+    set pmos [string match pfet* $type]
+    set half [expr {$l / 2.0 + ($pmos ? 0.47 : 0.29)}]
+    set below [expr {$pmos ? 0.31 : 0.13}]
+    set x0 [expr {$x - $half}]
+    set y0 [expr {$y - $below}]
+    box [q $x0] [q $y0] [q $x0] [q $y0]
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 0 topc 1 botc 0
+    select cell $name
+    set placed [lmap value [box values] {expr {$value / 200.0}}]
+    select clear
+    if {abs([lindex $placed 0] - $x0) > 0.003 || abs([lindex $placed 2] - $x0 - 2 * $half) > 0.003} {
+        error "$name placed at $placed, expected left edge $x0"
+    }
+    set side [expr {$l / 2.0 + 0.145}]
+    set pad [expr {$y + $w + ($pmos ? 0.32 : 0.275)}]
+    return [list [expr {$x - $side}] $pad [expr {$x + $side}]]
+}
+
+# A row of transistors, each entry {name type w l left gate right x} with x
+# the gate centre. A net named "dummy" ties the whole device to the row's tap
+# net. Returns the row's left and right diffusion edges.
+proc device_row {y devices below above tap_net {top_tap ""}} {
+    set tap_y [expr {$y - 0.8}]
+    set edges {}
+    foreach device $devices {
+        lassign $device name type w l left gate right x
+        set half [expr {$l / 2.0 + 0.29}]
+        lappend edges [expr {$x - $half}] [expr {$x + $half}]
+        lassign [transistor $name $type $w $l $x $y] x_left pad x_right
+        if {$gate eq "dummy"} {
+            rect m1 [expr {$x_left - 0.115}] [expr {$y + $w - 0.5}] [expr {$x_right + 0.115}] [expr {$pad + 0.115}]
+            stub $below $tap_net $x_left [expr {$y + 0.1}]
+            mcon $x_left $tap_y
+            if {$top_tap ne ""} {
+                rect m1 [expr {$x_right - 0.115}] $pad [expr {$x_right + 0.115}] [expr {$top_tap + 0.2}]
+                mcon $x_right $top_tap
+            }
+        } else {
+            foreach {net x_net} [list $left $x_left $right $x_right] {
+                stub $below $net $x_net [expr {$y + 0.1}]
+                if {$net eq $tap_net} {
+                    mcon $x_net $tap_y
+                }
+            }
+            stub $above $gate $x $pad
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$edges] [tcl::mathfunc::max {*}$edges]]
+}
+
+# LOGIC ROWS
+# Strobe receiver, SR latch and output on the flanks, and the StrongARM core
+# with its buffers mirrored about one axis in both rows. The core's paired
+# nets, and the preamplifier outputs, have their own spines either side of the
+# axis and share tracks, so that both nodes of a pair see the same wiring. In
+# the gate channels the latch nodes cross the axis, so they lie between ground
+# and supply tracks, and the clock is the outermost track. With the first
+# routing, 2.5 fF of imbalance on the latch nodes and 1.4 fF more clock
+# coupling on one preamplifier output moved the trip point by 1.8 mV.
+set gap 1.2
+set n_left {
+    {xmi1 nfet_01v8 1 0.15 stb_b STB VSS}
+    {xmi3 nfet_01v8 2 0.15 clk stb_b VSS}
+    {xmqb1 nfet_01v8 1 0.15 q_b set VSS}
+    {xmqb2 nfet_01v8 1 0.15 VSS q q_b}
+    {xmo1 nfet_01v8 1 0.15 OUT q_b VSS}
+}
+set n_centre {xms0 nfet_01v8 1 0.5 sa_tail clk VSS}
+set n_pairs {
+    {{xms1 nfet_01v8 8 1 sa_a pre_p sa_tail} {xms2 nfet_01v8 8 1 sa_tail pre_n sa_b}}
+    {{xms3 nfet_01v8 2 0.5 latch_a latch_b sa_a} {xms4 nfet_01v8 2 0.5 sa_b latch_a latch_b}}
+    {{xmn1 nfet_01v8 1 0.15 set latch_a VSS} {xmn3 nfet_01v8 1 0.15 VSS latch_b reset}}
+}
+set n_right {
+    {xmq1 nfet_01v8 1 0.15 q reset VSS}
+    {xmq2 nfet_01v8 1 0.15 VSS q_b q}
+}
+set p_left {
+    {xmi2 pfet_01v8 2 0.15 stb_b STB VDD}
+    {xmi4 pfet_01v8 4 0.15 clk stb_b VDD}
+    {xmqb3 pfet_01v8 2 0.15 q_b_mid set VDD}
+    {xmqb4 pfet_01v8 2 0.15 q_b q q_b_mid}
+    {xmo2 pfet_01v8 2 0.15 OUT q_b VDD}
+}
+set p_pairs {
+    {{xms5 pfet_01v8 2 0.5 latch_a latch_b VDD} {xms6 pfet_01v8 2 0.5 VDD latch_a latch_b}}
+    {{xms7 pfet_01v8 1 0.15 latch_a clk VDD} {xms8 pfet_01v8 1 0.15 VDD clk latch_b}}
+    {{xms9 pfet_01v8 1 0.15 sa_a clk VDD} {xms10 pfet_01v8 1 0.15 VDD clk sa_b}}
+    {{xmn2 pfet_01v8 2 0.15 set latch_a VDD} {xmn4 pfet_01v8 2 0.15 VDD latch_b reset}}
+}
+set p_right {
+    {xmq3 pfet_01v8 2 0.15 q_mid reset VDD}
+    {xmq4 pfet_01v8 2 0.15 q q_b q_mid}
+}
+
+# Left to right from the left diffusion edge x; returns the placed devices
+# and the right edge.
+proc lay_out {x gap devices} {
+    set placed {}
+    foreach device $devices {
+        set half [expr {[lindex $device 3] / 2.0 + 0.29}]
+        lappend placed [concat $device [expr {$x + $half}]]
+        set x [expr {$x + 2 * $half + $gap}]
+    }
+    return [list $placed [expr {$x - $gap}]]
+}
+
+# Pairs outwards from the axis, the first pair's inner edges start from the
+# axis; returns the placed devices and the outer offset.
+proc mirror_pairs {axis start gap pairs} {
+    set placed {}
+    set offset $start
+    foreach pair $pairs {
+        lassign $pair left right
+        set half [expr {[lindex $right 3] / 2.0 + 0.29}]
+        set offset [expr {$offset + $half}]
+        lappend placed [concat $left [expr {$axis - $offset}]] [concat $right [expr {$axis + $offset}]]
+        set offset [expr {$offset + $half + $gap}]
+    }
+    return [list $placed [expr {$offset - $gap}]]
+}
+
+lassign [lay_out $x_start $gap $n_left] n_placed n_left_end
+lassign [lay_out $x_start $gap $p_left] p_placed p_left_end
+set n_start [expr {[lindex $n_centre 3] / 2.0 + 0.29 + $gap}]
+set p_start [expr {$gap / 2.0}]
+set half_core [expr {max([lindex [mirror_pairs 0 $n_start $gap $n_pairs] 1], [lindex [mirror_pairs 0 $p_start $gap $p_pairs] 1])}]
+set axis [expr {max($n_left_end, $p_left_end) + $gap + $half_core}]
+lappend n_placed [concat $n_centre $axis]
+lappend n_placed {*}[lindex [mirror_pairs $axis $n_start $gap $n_pairs] 0]
+lappend p_placed {*}[lindex [mirror_pairs $axis $p_start $gap $p_pairs] 0]
+lappend n_placed {*}[lindex [lay_out [expr {$axis + $half_core + $gap}] $gap $n_right] 0]
+lappend p_placed {*}[lindex [lay_out [expr {$axis + $half_core + $gap}] $gap $p_right] 0]
+foreach {left right offset} {sa_a sa_b 1.35 latch_a latch_b 0.45 set reset 2.25 pre_p pre_n 3.15} {
+    set spine_x($left) [expr {$axis - $offset}]
+    set spine_x($right) [expr {$axis + $offset}]
+}
+
+set y_n 10.0
+channel n_sd [expr {$y_n - 1.6}] -1 {VSS stb_b clk sa_tail sa_a|sa_b latch_a|latch_b set|reset q_b q OUT}
+channel n_gate [expr {$y_n + 8 + 1.2}] 1 {STB stb_b pre_p|pre_n set|reset VSS latch_a latch_b VDD q q_b clk}
+lassign [device_row $y_n $n_placed n_sd n_gate VSS] x_low x_high
+foreach channel {n_gate p_gate} {
+    foreach net {VSS VDD} {
+        lappend pins($channel,$net) [expr {$axis + $half_core}]
+    }
+}
+tap_row p [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] [expr {$y_n - 0.8}]
+
+set y_p [expr {[channel_edge n_gate] + 1.0 + 1.6 + 10 * $track_pitch}]
+channel p_sd [expr {$y_p - 1.6}] -1 {VDD stb_b clk sa_a|sa_b latch_a|latch_b set|reset q_b_mid q_b q_mid q OUT}
+channel p_gate [expr {$y_p + 4 + 1.2}] 1 {STB stb_b set|reset VSS latch_a latch_b VDD q q_b clk}
+lassign [device_row $y_p $p_placed p_sd p_gate VDD] x_low x_high
+tap_row n [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] [expr {$y_p - 0.8}]
+rect nwell [expr {$x_low - 1.2}] [expr {$y_p - 1.3}] [expr {$x_high + 1.2}] [expr {$y_p + 4 + 0.6}]
+
+# BIAS MIRROR
+# Diodes outside, tails inside, a dummy at each end. Each 20 um finger has a
+# tap row above and below, because no diffusion may be 15 um from a tap.
+set y_bias [expr {[channel_edge p_gate] + 1.0 + 1.6 + 3 * $track_pitch}]
+set bias_devices {
+    {xdb1 nfet_01v8 20 2 dummy dummy dummy}
+    {xmd1 nfet_01v8 20 2 IB IB VSS}
+    {xmta nfet_01v8 20 2 tail_a IB VSS}
+    {xmtb nfet_01v8 20 2 VSS IB tail_b}
+    {xmd2 nfet_01v8 20 2 VSS IB IB}
+    {xdb2 nfet_01v8 20 2 dummy dummy dummy}
+}
+channel bias_sd [expr {$y_bias - 1.6}] -1 {VSS IB tail_a tail_b}
+channel bias_gate [expr {$y_bias + 20 + 1.6}] 1 {IB}
+set top_tap [expr {$y_bias + 20 + 0.85}]
+lassign [lay_out $x_start 1.0 $bias_devices] placed
+lassign [device_row $y_bias $placed bias_sd bias_gate VSS $top_tap] x_low x_high
+tap_row p [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] [expr {$y_bias - 0.8}]
+tap_row p [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] $top_tap
+
+# INPUT PAIRS
+# Pair A (XMA1 on INP, XMA2 on REFP) and pair B (XMB3 on REFN, XMB4 on INN),
+# eight 15 um units each, in two rows. Every device has four units in each row,
+# placed mirror-symmetrically, so all four share one centroid. The drain faces
+# outwards on both halves of a row.
+set unit_nets {
+    a1 {pre_n INP tail_a}
+    a2 {pre_p REFP tail_a}
+    b3 {pre_n REFN tail_b}
+    b4 {pre_p INN tail_b}
+}
+set input_rows {
+    {a1 a2 b3 b4 b4 b3 a2 a1 a1 a2 b3 b4 b4 b3 a2 a1}
+    {a2 a1 b4 b3 b3 b4 a1 a2 a2 a1 b4 b3 b3 b4 a1 a2}
+}
+set y_input [expr {[channel_edge bias_gate] + 1.0 + 1.6 + 4 * $track_pitch}]
+set row 0
+foreach pattern $input_rows {
+    incr row
+    set devices [list [list xdi${row}l nfet_01v8_lvt 15 2.5 dummy dummy dummy]]
+    set position 0
+    foreach unit $pattern {
+        lassign [dict get $unit_nets $unit] drain gate source
+        if {$position < 8} {
+            lappend devices [list xm${unit}_${row}_$position nfet_01v8_lvt 15 2.5 $drain $gate $source]
+        } else {
+            lappend devices [list xm${unit}_${row}_$position nfet_01v8_lvt 15 2.5 $source $gate $drain]
+        }
+        incr position
+    }
+    lappend devices [list xdi${row}r nfet_01v8_lvt 15 2.5 dummy dummy dummy]
+    channel input${row}_sd [expr {$y_input - 1.6}] -1 {VSS tail_a pre_n pre_p tail_b}
+    channel input${row}_gate [expr {$y_input + 15 + 1.6}] 1 {INP REFP REFN INN}
+    set top_tap [expr {$y_input + 15 + 0.85}]
+    lassign [lay_out $x_start 0.62 $devices] placed
+    lassign [device_row $y_input $placed input${row}_sd input${row}_gate VSS $top_tap] x_low x_high
+    tap_row p [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] [expr {$y_input - 0.8}]
+    tap_row p [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] $top_tap
+    set y_input [expr {[channel_edge input${row}_gate] + 1.0 + 1.6 + 4 * $track_pitch}]
+}
+
+# LOAD RESISTORS
+# XRL1 (A) and XRL2 (B) as eight 62.5 um units of the 1.41 um generator each,
+# interleaved ABBA so both share one centroid, with a grounded dummy at each
+# end. Neighbouring units of a chain join on metal 1; jumps over the other
+# chain's units are on metal 2.
+set unit_length 62.5
+set resistor_pitch 2.4
+set pattern {D A B B A A B B A A B B A A B B A D}
+set y_res [expr {[channel_edge input2_gate] + 2.0}]
+set pad_low [expr {$y_res + 1.08}]
+set pad_high [expr {$y_res + $unit_length + 3.08}]
+channel res [expr {$pad_high + 2.2}] 1 {VSS VDD pre_n pre_p}
+set position 0
+foreach kind $pattern {
+    set x0 [expr {$x_start + $position * $resistor_pitch}]
+    set centre($position) [expr {$x0 + 0.705}]
+    box [q $x0] [q $y_res] [q $x0] [q $y_res]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xr$position l $unit_length guard 0
+    if {$kind eq "D"} {
+        rect m1 [expr {$centre($position) - 0.3}] $pad_low [expr {$centre($position) + 0.3}] $pad_high
+        stub res VSS $centre($position) $pad_high
+    }
+    incr position
+}
+
+proc join_m1 {left right y} {
+    global centre
+    rect m1 $centre($left) [expr {$y - 0.5}] $centre($right) [expr {$y + 0.5}]
+}
+
+proc join_m2 {left right y} {
+    global centre
+    via1 $centre($left) $y
+    via1 $centre($right) $y
+    rect m2 [expr {$centre($left) - 0.25}] [expr {$y - 0.15}] [expr {$centre($right) + 0.25}] [expr {$y + 0.15}]
+}
+
+foreach {left right} {1 4 5 8 9 12 13 16} {
+    join_m2 $left $right $pad_low
+}
+foreach {left right} {4 5 8 9 12 13} {
+    join_m1 $left $right $pad_high
+}
+foreach {left right} {2 3 6 7 10 11 14 15} {
+    join_m1 $left $right $pad_low
+}
+foreach {left right} {3 6 7 10 11 14} {
+    join_m2 $left $right $pad_high
+}
+stub res VDD $centre(1) $pad_high
+stub res VDD $centre(2) $pad_high
+stub res pre_p $centre(15) $pad_high
+stub res pre_n $centre(16) $pad_high
+
+# LOAD CAPACITORS
+# Side by side over the resistors, mirror images of each other. The top plate
+# (metal 4) drops through via 3 below the bottom plate, 1.34 um clear of the
+# MIM layer (capm.11); the bottom plate (metal 3) runs straight down to the
+# ground track.
+set cap_width 17.86
+set cap_gap 4.0
+set y_cap [expr {[channel_edge res] + 4.0}]
+set array_centre [expr {($centre(0) + $centre(17)) / 2.0}]
+foreach {name net side} {xcl1 pre_n -1 xcl2 pre_p 1} {
+    if {$side < 0} {
+        set x0 [expr {$array_centre - $cap_gap / 2.0 - $cap_width}]
+    } else {
+        set x0 [expr {$array_centre + $cap_gap / 2.0}]
+    }
+    box [q $x0] [q $y_cap] [q $x0] [q $y_cap]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 16 l 16
+    if {$side > 0} {
+        select cell $name
+        sideways
+        select clear
+    }
+    set plate_centre [expr {$x0 + $cap_width / 2.0}]
+    set x_top [expr {$plate_centre + $side * 3.0}]
+    set x_bottom [expr {$plate_centre - $side * 5.0}]
+    rect m4 [expr {$x_top - 0.4}] [expr {$y_cap - 2.2}] [expr {$x_top + 0.4}] [expr {$y_cap + 1.0}]
+    via3 $x_top [expr {$y_cap - 1.8}]
+    set track [track_y res $net]
+    rect m3 [expr {$x_top - 0.2}] [expr {$track - 0.19}] [expr {$x_top + 0.2}] [expr {$y_cap - 1.7}]
+    via2 $x_top $track
+    lappend pins(res,$net) $x_top
+    set track [track_y res VSS]
+    rect m3 [expr {$x_bottom - 0.2}] [expr {$track - 0.19}] [expr {$x_bottom + 0.2}] [expr {$y_cap + 0.5}]
+    via2 $x_bottom $track
+    lappend pins(res,VSS) $x_bottom
+}
+
+# TRACKS AND SPINES
+foreach key [lsort [array names pins]] {
+    lassign [split $key ,] name net
+    set y [track_y $name $net]
+    set xs $pins($key)
+    if {[info exists spine_x($net)]} {
+        lappend xs $spine_x($net)
+        via2 $spine_x($net) $y
+        lappend spine_y($net) $y
+    } elseif {[incr local($net)] > 1} {
+        error "net $net leaves its channel but has no spine"
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.15}]
+}
+foreach net [lsort [array names spine_x]] {
+    if {![info exists spine_y($net)]} {
+        error "spine $net has no track"
+    }
+    set x $spine_x($net)
+    set low [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.3}]
+    rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    set label_y($net) [expr {($low + $high) / 2.0}]
+}
+
+# PORTS
+# Labelled on their spines, numbered in the schematic's order.
+set index 0
+foreach net {VDD VSS IB INP INN REFP REFN STB OUT} {
+    incr index
+    set x $spine_x($net)
+    box [q [expr {$x - 0.2}]] [q [expr {$label_y($net) - 0.2}]] [q [expr {$x + 0.2}]] [q [expr {$label_y($net) + 0.2}]]
+    label $net c m3
+    port make $index
+}
+
+# OUTPUT
+select top cell
+lassign [box values] x0 y0 x1 y1
+puts [format "comparator size: %.2f x %.2f um" [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
+cellname delete (UNNAMED)
+writeall force
+gds write comparator.gds
+quit -noprompt

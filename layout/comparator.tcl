@@ -1,8 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
-# Devices come from the kit's generators. Wiring is metal 1 vertical and metal 2
-# horizontal inside each block, with one metal 3 spine a net on the left.
-
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain *.mag *.ext comparator.gds] {
@@ -52,7 +47,9 @@ proc tap_row {kind x0 x1 y} {
 }
 
 # SPINES
-# One vertical metal 3 line a net, left of every block, in this order.
+# Devices are wired with metal 1 stubs up and down to metal 2 tracks, and nets
+# that leave a channel go on a vertical metal 3 spine. Most spines lie left of
+# every block, in this order; the StrongARM core places its own.
 set spine_nets {VSS VDD IB STB OUT INP INN REFP REFN tail_a tail_b stb_b clk q q_b}
 set spine_pitch 0.9
 set index 0
@@ -68,7 +65,7 @@ set x_start [expr {1.0 + $index * $spine_pitch + 2.0}]
 set track_pitch 0.7
 
 proc channel {name y direction nets} {
-    global channels track_pitch
+    global channels
     set channels($name) [list $y $direction $nets]
 }
 
@@ -169,9 +166,9 @@ proc device_row {y devices below above tap_net {top_tap ""}} {
 # nets, and the preamplifier outputs, have their own spines either side of the
 # axis and share tracks, so that both nodes of a pair see the same wiring. In
 # the gate channels the latch nodes cross the axis, so they lie between ground
-# and supply tracks, and the clock is the outermost track. With the first
-# routing, 2.5 fF of imbalance on the latch nodes and 1.4 fF more clock
-# coupling on one preamplifier output moved the trip point by 1.8 mV.
+# and supply tracks, and the clock is the outermost track. An imbalance of
+# 2.5 fF on the latch nodes, with 1.4 fF more clock coupling on one
+# preamplifier output, moves the trip point by about 1.8 mV.
 set gap 1.2
 set n_left {
     {xmi1 nfet_01v8 1 0.15 stb_b STB VSS}
@@ -255,12 +252,14 @@ set y_n 10.0
 channel n_sd [expr {$y_n - 1.6}] -1 {VSS stb_b clk sa_tail sa_a|sa_b latch_a|latch_b set|reset q_b q OUT}
 channel n_gate [expr {$y_n + 8 + 1.2}] 1 {STB stb_b pre_p|pre_n set|reset VSS latch_a latch_b VDD q q_b clk}
 lassign [device_row $y_n $n_placed n_sd n_gate VSS] x_low x_high
+tap_row p [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] [expr {$y_n - 0.8}]
+
+# Shields span the whole core.
 foreach channel {n_gate p_gate} {
     foreach net {VSS VDD} {
         lappend pins($channel,$net) [expr {$axis + $half_core}]
     }
 }
-tap_row p [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] [expr {$y_n - 0.8}]
 
 set y_p [expr {[channel_edge n_gate] + 1.0 + 1.6 + 10 * $track_pitch}]
 channel p_sd [expr {$y_p - 1.6}] -1 {VDD stb_b clk sa_a|sa_b latch_a|latch_b set|reset q_b_mid q_b q_mid q OUT}

@@ -47,7 +47,8 @@ save v(inp) v(inn) v(out_low) v(out_high) v(vdd)
 
 * ONE RAMP A THRESHOLD
 * Each ramp starts from its own operating point, so the low-pass is
-* settled at the start. The comparator under test must start low and
+* settled at the start. The comparator under test must be low after the
+* first strobes, which settle the latch from its power-up state, and then
 * rise once. Its input is read 10 ns before the deciding strobe edge,
 * because the latch kicks the input nodes while it decides.
 let trip_vl_error_mv = -1
@@ -71,7 +72,7 @@ while pass < 2
   end
   let t_rise = -1
   meas tran out_start find out at=9u
-  meas tran t_rise when out=half rise=1
+  meas tran t_rise when out=half rise=1 td=9u
   if t_rise > 0 and out_start < 0.2*supply
     let edge = 1u + 2u*floor((t_rise - 1u)/2u) - 10n
     meas tran trip find vdiff at=edge

@@ -82,11 +82,4 @@ XMQ4 q q_b q_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 
 XMO1 OUT q_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ drives about 10 fF
 XMO2 OUT q_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ drives about 10 fF
 
-* POWER-UP STATE
-* ngspice's noiseless operating point can leave the NOR latch at its
-* metastable point, with OUT near half the supply until the first decision,
-* which a strobe edge may first kick the wrong way. The latch starts reset, as
-* one of the two states that noise would give it.
-.nodeset v(q)=0
-
 .ends comparator

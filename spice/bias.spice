@@ -1,22 +1,40 @@
 * IREF mirror tree: three sinking outputs for PMOS-tailed blocks, three sourcing outputs for NMOS-tailed blocks
 .subckt bias VDD VSS IREF IBN1 IBN2 IBN3 IBP1 IBP2 IBP3
 
-* REFERENCE DIODE
-XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ L=4 for output resistance and matching at 10 uA
+* REFERENCE
+* Each NMOS branch is a mirror device under an lvt cascode that shares its
+* gate. The cascode runs in weak inversion and leaves the mirror device 30
+* to 50 mV above its VDSAT, the same in the diode and in every output.
+XMN0 n0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ L=20 for matching, 0.25 V VDSAT at 10 uA
+XMC0 IREF IREF n0 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ W/L 80 for a low VGS
 
 * SINKING OUTPUTS
-XMN1 IBN1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1, first OTA
-XMN2 IBN2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1, second OTA
-XMN3 IBN3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1, current DAC reference
+XMN1 n1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ 1:1, first OTA
+XMC1 IBN1 IREF n1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ matches XMC0
+XMN2 n2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ 1:1, second OTA
+XMC2 IBN2 IREF n2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ matches XMC0
+XMN3 n3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ 1:1, current DAC reference
+XMC3 IBN3 IREF n3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ matches XMC0
 
 * PMOS TURN-AROUND
-XMN4 pdiode IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1 into the PMOS diode
-XMP0 pdiode pdiode VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ W twice the NMOS for similar VGS
+* The regular-threshold mirror is wide, so its gate, 0.42 V at ss and
+* 1.62 V, still leaves the cascoded NMOS feed saturated. Its lvt cascode
+* shares the gate and is narrow, which leaves 0.16 to 0.21 V across the
+* mirror device.
+XMN4 n4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ 1:1 into the PMOS diode
+XMC4 pg IREF n4 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ matches XMC0
+XMP0 p0 pg VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ W/L 25, VSG near threshold at 10 uA
+XPC0 pg pg p0 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ W/L 2, VSG 0.16 to 0.21 V below the mirror's
 
 * SOURCING OUTPUTS
-XMP1 IBP1 pdiode VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 1:1, VH comparator
-XMP2 IBP2 pdiode VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 1:1, VL comparator
-XMP3 IBP3 pdiode VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 1:1, common-mode amplifier
+XMP1 p1 pg VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ 1:1, VH comparator
+XPC1 IBP1 pg p1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ matches XPC0
+XMP2 p2 pg VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ 1:1, VL comparator
+XPC2 IBP2 pg p2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ matches XPC0
+XMP3 p3 pg VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ 1:1, common-mode amplifier
+XPC3 IBP3 pg p3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ matches XPC0
 
-Cpd pdiode VSS 20f $ wire load
+* WIRE LOADS
+Cw1 IREF VSS 40f  $ gate line across ten devices
+Cw2 pg VSS 30f  $ gate line across eight devices
 .ends bias

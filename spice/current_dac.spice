@@ -3,19 +3,29 @@
 * C_b with MODE the other 3w, so load mode is exactly four times tissue mode.
 
 * UNITS
-.subckt dac_punit D G VDD
-XM D G VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=2 as=2.61 ad=2.61 ps=36.6 pd=36.6  $ 5 uA at about 0.15 V overdrive, keeps 0.6 V compliance at ss
+* A source unit is a switch at VDD, an lvt mirror device and a cascode
+* biased from C. At the source the switch has the whole supply as gate
+* drive, and its drop is the same in the reference units, which keep
+* theirs closed. An open switch leaves three devices in series between VDD
+* and SRC, so the units' drains join SRC without a group switch, whose
+* leakage at ff_hot and drop at ss_cold were both too large.
+.subckt dac_punit D G C OFF VDD
+XS s OFF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ regular for low leakage open, under 20 mV closed
+XM mid G s VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=16 as=3.48 ad=3.48 ps=24.58 pd=24.58  $ 192 um2 for matching, VDSAT 0.35 to 0.49 V at 5 uA
+XC D C mid VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ W/L 16, VDSAT 0.10 to 0.13 V
 .ends dac_punit
 
+* A sink unit is a mirror device under an lvt cascode that shares its gate.
 .subckt dac_nunit D G VSS
-XM D G VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 as=0.87 ad=0.87 ps=12.6 pd=12.6  $ 5 uA at about 0.15 V overdrive
+XM mid G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ 5 uA at 0.16 to 0.22 V VDSAT
+XC D G mid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ W/L 40, weak inversion, leaves XM 0.22 to 0.26 V
 .ends dac_nunit
 
 * UNIT GROUPS
-.subckt dac_pgroup3 D G VDD
-X1 D G VDD dac_punit
-X2 D G VDD dac_punit
-X3 D G VDD dac_punit
+.subckt dac_pgroup3 D G C OFF VDD
+X1 D G C OFF VDD dac_punit
+X2 D G C OFF VDD dac_punit
+X3 D G C OFF VDD dac_punit
 .ends dac_pgroup3
 
 .subckt dac_ngroup3 D G VSS
@@ -27,44 +37,47 @@ X3 D G VSS dac_nunit
 * LOGIC INPUT
 * ON follows IN, OFF is its complement.
 .subckt dac_logic_in IN ON OFF VDD VSS
-XMN1 OFF IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ static select, minimum size
-XMP1 OFF IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.4 pd=2.4
-XMN2 ON OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMP2 ON OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.4 pd=2.4
+XMN1 OFF IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ static select, minimum size
+XMP1 OFF IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ twice for hole mobility
+XMN2 ON OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
+XMP2 ON OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ twice for hole mobility
 .ends dac_logic_in
 
 * ON high when both A and B are high.
 .subckt dac_and A B ON OFF VDD VSS
-XMN1 OFF A mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.4 pd=2.4  $ stacked pair, twice the width
-XMN2 mid B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.4 pd=2.4
-XMP1 OFF A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.4 pd=2.4
-XMP2 OFF B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.4 pd=2.4
-XMN3 ON OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMP3 ON OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.4 pd=2.4
+XMN1 OFF A mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ stacked pair, twice the width
+XMN2 mid B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ matches XMN1
+XMP1 OFF A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ single pull-up, minimum pfet
+XMP2 OFF B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ matches XMP1
+XMN3 ON OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
+XMP3 ON OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ twice for hole mobility
 .ends dac_and
 
-* GROUP SWITCHES
-* Each switch carries at most 60 uA and drops under 20 mV, small against
-* the unit's own compliance, so its size does not enter the ratios.
-.subckt dac_pswitch A B OFF VDD
-XM A OFF B VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.58 ad=0.58 ps=8.3 pd=8.3  $ about 200 Ohm on at ss
-.ends dac_pswitch
-
+* SINK SWITCHES
+* Each switch carries at most 60 uA. The sink only has to match roughly,
+* because the common-mode amplifier trims the sink node with a current.
 .subckt dac_nswitch A B ON VSS
-XM A ON B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.29 ad=0.29 ps=4.3 pd=4.3  $ about 200 Ohm on at ss
+XM A ON B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ about 1.3 kOhm on at ss_cold, 80 mV at 60 uA
 .ends dac_nswitch
 
 * DAC
 .subckt current_dac VDD VSS IB MODE C0 C1 C2 SRC SNK
 
-* reference, IB pulls 10 uA out of two PMOS units
-XPD1 IB IB VDD dac_punit
-XPD2 IB IB VDD dac_punit
-* turn-around, two PMOS units into two NMOS units
-XPT1 ngate IB VDD dac_punit
-XPT2 ngate IB VDD dac_punit
-XND1 ngate ngate VSS dac_nunit
-XND2 ngate ngate VSS dac_nunit
+* reference
+* IB pulls 10 uA out of two units whose mirror gates sit at the cascode
+* drain, so IB stays one lvt VSG below VDD, about 0.5 V at ss and 1.62 V.
+XPD1 IB IB pcas VSS VDD dac_punit
+XPD2 IB IB pcas VSS VDD dac_punit
+
+* cascode bias
+* The diode is an lvt device of low W/L, so the cascode gate follows the
+* units' threshold and leaves their mirror devices about 40 mV above VDSAT.
+XMB1 pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ W/L 0.1, VSG one mirror VSD above a cascode's
+XMB2 pcas ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ a quarter of a sink unit, about 1.2 uA
+
+* turn-around, one source unit into one sink unit
+XPT ngate IB pcas VSS VDD dac_punit
+XND ngate ngate VSS dac_nunit
 
 * selects
 XLM MODE mode_on mode_off VDD VSS dac_logic_in
@@ -76,36 +89,28 @@ XA1 C1 MODE a1_on a1_off VDD VSS dac_and
 XA2 C2 MODE a2_on a2_off VDD VSS dac_and
 
 * source, base cell (one unit always, three with MODE)
-XPB1 pb_1 IB VDD dac_punit
-XPB3 pb_3 IB VDD dac_pgroup3
-XSPB1 pb_1 SRC VSS VDD dac_pswitch
-XSPB3 pb_3 SRC mode_off VDD dac_pswitch
+XPB1 SRC IB pcas VSS VDD dac_punit
+XPB3 SRC IB pcas mode_off VDD dac_pgroup3
 
 * source, bit 0
-XP01 p0_1 IB VDD dac_punit
-XP03 p0_3 IB VDD dac_pgroup3
-XSP01 p0_1 SRC c0_off VDD dac_pswitch
-XSP03 p0_3 SRC a0_off VDD dac_pswitch
+XP01 SRC IB pcas c0_off VDD dac_punit
+XP03 SRC IB pcas a0_off VDD dac_pgroup3
 
 * source, bit 1
-XP11a p1_1 IB VDD dac_punit
-XP11b p1_1 IB VDD dac_punit
-XP13a p1_3 IB VDD dac_pgroup3
-XP13b p1_3 IB VDD dac_pgroup3
-XSP11 p1_1 SRC c1_off VDD dac_pswitch
-XSP13 p1_3 SRC a1_off VDD dac_pswitch
+XP11a SRC IB pcas c1_off VDD dac_punit
+XP11b SRC IB pcas c1_off VDD dac_punit
+XP13a SRC IB pcas a1_off VDD dac_pgroup3
+XP13b SRC IB pcas a1_off VDD dac_pgroup3
 
 * source, bit 2
-XP21a p2_1 IB VDD dac_punit
-XP21b p2_1 IB VDD dac_punit
-XP21c p2_1 IB VDD dac_punit
-XP21d p2_1 IB VDD dac_punit
-XP23a p2_3 IB VDD dac_pgroup3
-XP23b p2_3 IB VDD dac_pgroup3
-XP23c p2_3 IB VDD dac_pgroup3
-XP23d p2_3 IB VDD dac_pgroup3
-XSP21 p2_1 SRC c2_off VDD dac_pswitch
-XSP23 p2_3 SRC a2_off VDD dac_pswitch
+XP21a SRC IB pcas c2_off VDD dac_punit
+XP21b SRC IB pcas c2_off VDD dac_punit
+XP21c SRC IB pcas c2_off VDD dac_punit
+XP21d SRC IB pcas c2_off VDD dac_punit
+XP23a SRC IB pcas a2_off VDD dac_pgroup3
+XP23b SRC IB pcas a2_off VDD dac_pgroup3
+XP23c SRC IB pcas a2_off VDD dac_pgroup3
+XP23d SRC IB pcas a2_off VDD dac_pgroup3
 
 * sink, base cell
 XNB1 nb_1 ngate VSS dac_nunit
@@ -140,8 +145,9 @@ XSN21 SNK n2_1 c2_on VSS dac_nswitch
 XSN23 SNK n2_3 a2_on VSS dac_nswitch
 
 * WIRE LOADS
-Cw1 IB VSS 100f  $ gate line across 36 units
-Cw2 ngate VSS 50f  $ gate line across 34 units
-Cw3 SRC VSS 50f  $ wire load
-Cw4 SNK VSS 50f  $ wire load
+Cw1 IB VSS 100f  $ gate line across 35 units
+Cw2 pcas VSS 100f  $ cascode gate line across 35 units
+Cw3 ngate VSS 50f  $ gate line across 34 devices
+Cw4 SRC VSS 100f  $ drain line across 32 units
+Cw5 SNK VSS 50f  $ wire load
 .ends current_dac

@@ -2,28 +2,28 @@
 
 * INVERTER
 .subckt hb_inv IN OUT VDD VSS
-XMN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ minimum
-XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.4 pd=2.4  $ twice for hole mobility
+XMN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
+XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ twice for hole mobility
 .ends hb_inv
 
 * DELAY
 * Sets the overlap of the two switch pairs, a few ns.
 .subckt hb_delay IN OUT VDD VSS
-XMN1 mid IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ long channel for delay
-XMP1 mid IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.4 pd=2.4
-XMN2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMP2 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.4 pd=2.4
+XMN1 mid IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long channel for delay
+XMP1 mid IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ long channel, twice for hole mobility
+XMN2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long channel for delay
+XMP2 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ long channel, twice for hole mobility
 Cd1 mid VSS 10f  $ delay load
 .ends hb_delay
 
 * THREE-INPUT NOR
 .subckt hb_nor3 A B C OUT VDD VSS
-XMN1 OUT A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ minimum
-XMN2 OUT B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMN3 OUT C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMP1 p1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=4.1 pd=4.1  $ three in series, four times the nfet
-XMP2 p2 B p1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=4.1 pd=4.1
-XMP3 OUT C p2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=4.1 pd=4.1
+XMN1 OUT A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
+XMN2 OUT B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
+XMN3 OUT C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
+XMP1 p1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94  $ three in series, four times the nfet
+XMP2 p2 B p1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94  $ matches XMP1
+XMP3 OUT C p2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94  $ matches XMP1
 .ends hb_nor3
 
 * BRIDGE
@@ -47,10 +47,13 @@ XIA off_a on_a VDD VSS hb_inv
 XIB off_b on_b VDD VSS hb_inv
 
 * switches
-XS1 ELP off_a SRC VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=1.45 ad=1.45 ps=20.6 pd=20.6  $ under 1 kOhm at ss, 0.16 V at load-mode full scale
-XS2 ELN off_b SRC VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=1.45 ad=1.45 ps=20.6 pd=20.6  $ matches XS1
-XS3 ELP on_b SNK VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=0.73 ad=0.73 ps=10.6 pd=10.6  $ half of XS1 for electron mobility
-XS4 ELN on_a SNK VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=0.73 ad=0.73 ps=10.6 pd=10.6  $ matches XS3
+* The source pair is lvt. A regular pfet with its source near 1 V has about
+* 0.1 V of overdrive at ss_cold and dropped 0.32 V at load-mode full scale,
+* which left the cascoded DAC units no compliance.
+XS1 ELP off_a SRC VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ lvt minimum L, 0.11 V at 160 uA at ss_cold
+XS2 ELN off_b SRC VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ matches XS1
+XS3 ELP on_b SNK VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ 0.13 V at 160 uA at ss_cold
+XS4 ELN on_a SNK VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ matches XS3
 
 * WIRE LOADS
 Cw1 ELP VSS 50f  $ route to the pad

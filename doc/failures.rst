@@ -46,13 +46,40 @@ Amplifier
   leakage freed it in about 2 us, at ss_cold it stayed latched, so the
   electrodes stayed 0.75 V off mid-supply (cm_startup, start at VDD). Fix:
   the cascode gate current is mirrored from IB.
-- **Noise 49.2 nV/rtHz against 40 at ss and 85 C (open).** The NMOS mirror
-  load sets most of it (about 41 nV/rtHz, flicker and thermal), because its gm is
-  0.55 times the pair's and its VGS sits right under the tracking cascode,
-  so it cannot be made longer at the same current without starving the
-  cascode. Longer loads with wider switches reached about 39 nV/rtHz with
-  2 % margin. More first-stage current with resized loads and
-  compensation is the likely fix and is still to be done.
+- **Noise 49.2 nV/rtHz against 40 at ss and 85 C.** The NMOS mirror
+  load set about 41 nV/rtHz of it (flicker and thermal), because its gm was
+  0.55 times the pair's and its VGS sat right under the tracking cascode, so
+  it could not be made longer at the same current. Fix: the load is an
+  nfet_01v8_lvt 40/5 with 10.1 kOhm of res_high_po in each source, which
+  brings its gm to about a fifth of the pair's, and the first stage takes
+  36 uA of the 94 uA of each amplifier instead of 24 uA. pga_noise reads
+  29.4 nV/rtHz at ss and 85 C (schematic).
+- **A degenerated standard nfet load pushed a cascode into triode.** With
+  the standard device MIR rose to 0.91 to 1.0 V, the cascode on that side
+  left saturation, the two halves no longer cancelled, and tail and bias
+  noise reached the output (38.5 to 74 nV/rtHz). Fix: the lvt load, whose
+  lower VGS leaves room for the degeneration.
+- **Cascodes in triode with the input below mid-supply.** The level shift
+  left about 0.25 V across the pair and almost nothing for the cascode at
+  ff_hot, where the follower error reached -2 mV. Fix: the level-shift
+  device is 1.2/1, which keeps the pair near 0.13 V of VSD and every
+  cascode at least 52 mV into saturation at every corner.
+- **Gain margin of 9.3 dB at ss_cold.** A zero resistor of l = 25 to 28
+  flattened the open-loop gain near 0 dB between 15 and 60 MHz and moved
+  the crossover to 41 MHz. Fix: l = 22 with a slightly larger Cc, at least
+  12.8 dB of gain margin at every corner.
+- **Tail margin of 49.9 mV with a 44 uA tail.** At ss_cold the pair's VSD
+  fell to about 80 mV and the noise rose to 38.8 nV/rtHz. Fix: the split
+  is 36 uA in the tail and 58 uA in the second stage.
+- **A doubled string doubled the settling of its upper half.** The larger
+  string halved the static gain error, but its upper sections charge the
+  lead capacitors more slowly. Fix: lead capacitors of 1.07 pF, the least
+  that keeps 55 deg at ff_hot and 8 dB (0.8 pF gave 57.8 deg).
+- **Gain mismatch rose with the lighter string.** Halving the unit's width
+  to double the string's resistance raised the gain sigma at 32 dB from
+  0.30 to 0.42 % over 30 samples, because the 20 units of the centre set
+  it. Fix: the unit is 6 um by 3.3 um, the same 248 Ohm at 20 um2, and the
+  sigma is 0.17 % (pga_gain, tt, schematic).
 
 Demodulator
 -----------
@@ -71,6 +98,12 @@ Injector and common-mode loop
   the whole headroom above VMID, so the tail ran at 1.4 to 3.7 uA instead
   of 5 uA across the corners. Fix: the pair is W/L 1. The loop crossover
   rose to about 1.7 MHz and its margin stays above 55 deg.
+- **Common-mode amplifier tail in triode at ss_cold.** With the standard
+  nfet pair at VMID = 0.81 V the tail's VDS was 113 mV under its VDSAT at
+  ss, 1.62 V and -20 C (cm_loop, tail margin printed from the operating
+  point). Fix: the pair is nfet_01v8_lvt at the same W/L, and the tail is
+  W/L 4 from a W/L 8 diode. The margin is 76 mV at ss_cold and the loop's
+  worst margin 61 deg.
 - **Skin current follows the supply (open).** The electrode-level error of
   the channel bench shows the DAC output 2.9 % under nominal at ss_cold,
   1 % under at tt and 2.9 % over at ff_hot. The bias output and the DAC
@@ -86,6 +119,21 @@ Injector and common-mode loop
 
 Comparator
 ----------
+
+- **MIM spacing in the first layout.** The top-plate via 3 landing stood
+  1.24 um from the MIM layer against 1.34 um (capm.11). Fix: the landing
+  is 1.8 um below the plate.
+- **Trip moved by 1.82 mV after extraction.** About 2.5 fF of imbalance on
+  the latch and StrongARM nodes, and 1.4 fF more clock and strobe coupling
+  on pre_p, came from spines along one side. Removing every wiring
+  capacitor restored the schematic's 0.012 mV, which located it. Fix: the
+  core is mirrored about one axis with local spines, shared tracks and
+  shields, and the trip error is 0.14 mV at tt on the extracted netlist.
+- **Trip benches caught the latch's power-up resolution.** The NOR latch
+  can start from the operating point at its metastable level, and at
+  ss_cold the first strobe edge kicked OUT through half the supply, which
+  the bench took as the trip. Fix: the benches look for the trip only after
+  the first strobes, once the latch holds a decision.
 
 - **Input-referred hysteresis of about a millivolt.** The two StrongARM
   output nodes drove the SR latch gates directly, so their loads differed

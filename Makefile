@@ -65,7 +65,7 @@ CROSSING ?= ss_low_hot
 crossings: all
 	for crossing in $(CROSSINGS); do \
 		signoff sim crossings/hiprange_sense.toml $(CROSSING_BENCHES) --corner $$crossing \
-			--out build/crossings/$$crossing > build/crossings_$$crossing.log 2>&1; \
+			--samples 0 -j 6 --out build/crossings/$$crossing > build/crossings_$$crossing.log 2>&1; \
 		tail -n 1 build/crossings_$$crossing.log; \
 	done
 	$(PYTHON) scripts/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings_table.rst

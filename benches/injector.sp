@@ -10,7 +10,7 @@
 .include ../spice/comparator.spice
 .include ../spice/channel.spice
 
-.param vdd=1.8 code=0 mode=0 rload=1k
+.param vdd=1.8 code=0 mode=0 rload=1k sweep=1
 
 * SUPPLY AND REFERENCE
 Vsupply vdd_src 0 {vdd}
@@ -53,6 +53,8 @@ Vcheck check_src 0 1
 Rcheck check_src op_check 1g
 Ccheck op_check 0 1u
 
+.csparam sweep_all={sweep}
+
 .control
 set num_threads=1
 
@@ -61,14 +63,27 @@ set num_threads=1
 setplot const
 let op_check = 0
 
+* SWEEP
+* The full sweep reads every code in both modes at both loads. Without it
+* only tissue mode, CODE 0, at the compliance extreme is read, which is all
+* that a mismatch sample needs.
+set modes = ( 0 1 )
+set codes = ( 0 1 2 3 4 5 6 7 )
+set loads = ( 1 0 )
+if sweep_all = 0
+  set modes = ( 0 )
+  set codes = ( 0 )
+  set loads = ( 1 )
+end
+
 set failures = 0
 set worst = 0
-foreach mode_now 0 1
-  foreach code_now 0 1 2 3 4 5 6 7
+foreach mode_now $modes
+  foreach code_now $codes
     let current_nominal = (5u + 15u*$mode_now)*(1 + $code_now)
 
     * load 1 is the compliance extreme, 250 mV across the skin, load 0 is 100 Ohm
-    foreach load_now 1 0
+    foreach load_now $loads
       let rload_now = 100 + $load_now*(0.25/current_nominal - 100)
       alterparam rload = $&rload_now
       alterparam mode = $mode_now

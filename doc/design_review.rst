@@ -135,3 +135,86 @@ These cases came from a second reading of the plan.
      - The comparator is to be drawn and held in its own configuration of
        kind analog on the extracted netlist.
      - Pending until the layout exists.
+
+Review of the first circuit
+---------------------------
+
+The first whole-channel circuit was read against the specification and the
+plan, with 30 mismatch samples of the bias block and current DAC and the
+channel run on nine further loads. Its findings and the runs that now cover
+them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The readout is divided by the nominal current, and the uncascoded
+       chain from IREF left the skin current 1.40 % sigma over 30 samples
+       and 2.9 to 3.1 % low at ss_cold, so a part 0.1 sigma low failed
+       5 % there.
+     - serious
+     - Cascoded mirrors from IREF to the units (lvt cascodes sharing the
+       mirror gates), one N-to-P turn-around, 400 um2 NMOS and 192 um2 lvt
+       PMOS mirror devices, and a switch at each unit's source instead of
+       group switches at the output.
+     - Project rows injector_error (every code, both modes, both
+       compliance extremes, every corner) and injector_mismatch (30
+       samples, 3 sigma), the readout rows, and the readout budget in the
+       datasheet.
+   * - R10
+     - The comparator benches drove the thresholds through 4 kOhm and the
+       inputs through 100 kOhm, 20 to 45 times stiffer than the string
+       (about 180 kOhm) and the low-pass (2 MOhm into 30 pF).
+     - minor
+     - The benches drive both through those impedances. The noise bench
+       prints the comparator's own noise for the row and, beside it, the
+       noise with the sources.
+     - Rows comparator_offset and comparator_noise, project rows
+       comparator_trip_vl and comparator_trip_vh.
+   * - R11
+     - The amplifier and comparator benches biased from an ideal 10 uA,
+       while the bias block's outputs ran 2 to 3 % high at ff_hot.
+     - minor
+     - The benches take their current from the bias block, whose outputs
+       are now cascoded.
+     - Rows pga_phase_margin, pga_noise, the comparator rows and the
+       project rows pga_tail_margin and pga_gain_mismatch.
+   * - R12
+     - PH, STB, BYP, CODE and the gain selects reached the channel
+       straight from ``dac_bridge``.
+     - minor
+     - Each logic output passes through 4 kOhm, the output resistance of
+       a sky130_fd_sc_hd__buf_1 (2.0 kOhm down, 5.7 kOhm up at tt).
+     - Every channel bench (``benches/channel_run.inc``).
+   * - R13
+     - The common-mode amplifier's tail at ss_cold (unconfirmed).
+     - confirmed
+     - The tail was 113 mV into triode. The pair is now
+       nfet_01v8_lvt and the tail W/L 4.
+     - Project row cm_tail_margin (``cm_loop``, at least 50 mV at every
+       corner, code, mode and gain).
+   * - R14
+     - Codes above 1 were never read on transistors, so a wrong bit weight
+       passed CI.
+     - major
+     - The injector bench reads every code in both modes.
+     - Project row injector_error. The model's row over every state is
+       still to be built and is on the pending list.
+   * - R15
+     - The amplifier and demodulator added about 1.6 % to the readout at
+       tt, 1 kOhm and 32 dB.
+     - minor
+     - A study bench (``amplifier_share``) split it: 0.60 points of static
+       loop gain, about 0.73 of settling, 0.24 from the lead capacitors,
+       0.06 from the tap switches, under 0.01 from the demodulator. A
+       larger first-stage share of the current, longer cascodes, a
+       doubled string and 1.07 pF lead capacitors bring it to about
+       1.0 point.
+     - The ``amplifier_share`` bench (printed, no row) and the readout
+       rows.

@@ -80,6 +80,13 @@ Amplifier
   0.30 to 0.42 % over 30 samples, because the 20 units of the centre set
   it. Fix: the unit is 6 um by 3.3 um, the same 248 Ohm at 20 um2, and the
   sigma is 0.17 % (pga_gain, tt, schematic).
+- **The larger string unit cost the common-mode loop 25 deg.** At 6 um by
+  3.3 um the string's distributed capacitance put a pole near 2 MHz at the
+  centre tap, which the common-mode loop senses, and cm_loop read 38.8 deg
+  at ss_cold and 0 dB. Fix: the unit is 4.5 um by 2.16 um (gain sigma
+  0.21 %), and the common-mode amplifier's output mirrors are 1:1 instead
+  of 2:1, which halves the loop's crossover. The worst margin is 67 deg at
+  ss_cold and at every crossing of the ranges.
 
 Demodulator
 -----------
@@ -104,11 +111,36 @@ Injector and common-mode loop
   point). Fix: the pair is nfet_01v8_lvt at the same W/L, and the tail is
   W/L 4 from a W/L 8 diode. The margin is 76 mV at ss_cold and the loop's
   worst margin 61 deg.
-- **Skin current follows the supply (open).** The electrode-level error of
-  the channel bench shows the DAC output 2.9 % under nominal at ss_cold,
-  1 % under at tt and 2.9 % over at ff_hot. The bias output and the DAC
-  units are not cascoded yet, so their currents follow their drain voltages,
-  which move with VDD.
+- **Skin current followed the supply.** The channel bench's electrode
+  error showed the DAC output 2.9 % under nominal at ss_cold, 1 % under at
+  tt and 2.9 % over at ff_hot, and 30 samples gave 1.40 % sigma at tissue
+  CODE 0. The bias outputs and the DAC units were not cascoded, so their
+  currents followed drain voltages that move with VDD, and the single
+  36 um2 unit set the mismatch. Fix: every mirror from IREF to the units
+  has a gate-shared lvt cascode, the NMOS mirror devices are 400 um2 and
+  the PMOS units 192 um2 lvt at about 0.4 V of overdrive. The injector bench
+  reads a worst error of 0.14 % at tt, 0.45 % at ss_cold and 0.14 % at
+  ff_hot, and 0.31 % sigma at CODE 0 over 30 samples (schematic).
+- **No compliance left for a cascoded source.** The regular 10/0.15 source
+  switch of the H-bridge has about 0.1 V of overdrive at ss_cold with its
+  source near 1 V, and dropped 0.32 V at 160 uA. Fix: lvt 20/0.35, which
+  drops 0.11 V.
+- **DAC group switches leaked and dropped.** At ff_hot the seven open group
+  switches at the output leaked 14 nA each, which put tissue CODE 0 at
+  +2.1 %, and at ss_cold a closed one dropped 0.22 V at 60 uA. Fix: each
+  source unit has its own switch at VDD, where it has the whole supply as
+  gate drive, and the reference units keep theirs closed, so the drop
+  cancels in the ratio.
+- **PMOS mirror headroom.** A regular pfet at the 0.3 V of overdrive that
+  matching needs would put the DAC's reference node near 0.14 V at ss_cold,
+  too low for the cascoded NMOS feed. Fix: lvt mirror devices, with a
+  separate diode leg for the cascode gate, because the kit has no
+  lower-threshold pfet for a gate-shared cascode.
+- **An operating point that silently fell back.** When gmin and source
+  stepping fail, ngspice returns a 10 us transient as the operating point,
+  and a failed op leaves the previous plot current. Fix: the injector bench
+  checks a node behind 1 GOhm and 1 uF that reaches its DC value only in a
+  true operating point, and prints no figure otherwise.
 - **False loop gain in the common-mode loop bench.** The two copies of
   Tian's method shared one supply feed, so the injected current of one
   moved the supply of the other. Fix: each copy has its own feed.

@@ -14,13 +14,15 @@ XMT tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=
 XM1 d1 VMID tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ W/L 1 for a low gm
 XM2 d2 CMS tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ matches XM1
 
-* MIRRORS, K = 2
+* MIRRORS, K = 1
+* Unity mirrors keep the loop crossover near 1.5 MHz, under the pole that the
+* string's distributed capacitance puts at the centre tap.
 XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ 2.5 uA diode
 XM4 d2 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ matches XM3
-XM5 OUT d1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ sources up to 10 uA
-XM6 d3 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ matches XM5
-XM7 d3 d3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ 5 uA diode, keeps 0.17 V of overdrive
-XM8 OUT d3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ sinks up to 10 uA
+XM5 OUT d1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ sources up to 5 uA
+XM6 d3 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ matches XM5
+XM7 d3 d3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ 2.5 uA diode
+XM8 OUT d3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ sinks up to 5 uA
 
 * WIRE LOADS
 Cw1 tail VSS 5f  $ wire load

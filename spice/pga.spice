@@ -4,7 +4,7 @@
 * Every string section is a series chain of this one unit, so the gain ratios
 * depend on unit counts alone. About 248 Ohm, 796 units in the string.
 .subckt pga_unit A B VSS
-XR A B VSS sky130_fd_pr__res_high_po w=6 l=3.3  $ about 248 Ohm, 200 kOhm in all, a light load; 20 um2 so 20 units at 32 dB hold the gain to 0.2 % sigma
+XR A B VSS sky130_fd_pr__res_high_po w=4.5 l=2.16  $ about 248 Ohm, 200 kOhm in all, a light load; 9.7 um2 for gain matching
 .ends pga_unit
 
 .subckt pga_seg5 A B VSS

@@ -65,7 +65,8 @@ First review
      - major
      - GBW and A0 sized at ff_hot, with more first-stage current.
      - Rows readout_tissue at 1 kOhm and readout_load at 100 Ohm at
-       ff_hot. The corner crossings at ss and 85 C are pending.
+       ff_hot, and the corner crossings at ss and 85 C
+       (``doc/crossings.rst``).
    * - R7
      - An open electrode ended a dwell with no possible step and set LOCK
        together with OVER.

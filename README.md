@@ -34,60 +34,76 @@ co-simulated in ngspice through `d_cosim` and Icarus.
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), with junction
-areas and estimated wire loads, the search logic co-simulated. Each channel
-run starts from reset and lasts 52 chopping cycles. The readout error is taken
-against an ideal demodulation of a second copy of the bench skin model, over
-the last four whole cycles.
+The figures below come from one `.ci/run` on a clean clone of commit
+e8f3c4f (2026-12-23), that is `signoff run` on `signoff/comparator.toml`
+and `signoff/hiprange_sense.toml` over the corners tt, ss_cold (ss, 1.62 V,
+-20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
+resistors and capacitors). The comparator is simulated from its extracted
+layout in every bench that holds it. Every other block is its schematic,
+with junction areas and estimated wire loads, and the search logic is
+co-simulated. Each channel run starts from reset and lasts 52 chopping
+cycles. The readout error is taken against an ideal demodulation of a
+second copy of the bench skin model, over the last four whole cycles.
 
-The figures below come from the `.ci/run` of 2026-12-22 on commit 8e5aacc,
-that is `signoff run signoff/hiprange_sense.toml` over the corners tt,
-ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). All are from the
-schematic.
+| Load | Mode | Settle cycles, tt (worst corner) | Readout error, tt (worst corner) | Power, tt |
+| --- | --- | --- | --- | --- |
+| 1 kOhm | tissue | 20.1 (20.1) | 1.06 % (1.43 %, ss_cold) | 547 uW |
+| 7.07 kOhm | tissue | 12.1 (12.1) | 0.17 % (0.40 %, ss_cold) | 547 uW |
+| 50 kOhm | tissue | 4.1 (4.1) | 0.05 % (0.24 %, ss_cold) | 547 uW |
+| 100 Ohm | load | 24.1 (24.1) | 1.07 % (1.48 %, ss_cold) | 547 uW |
+| 707 Ohm | load | 16.1 (16.1) | 0.09 % (0.37 %, ss_cold) | 547 uW |
+| 5 kOhm | load | 8.1 (8.1) | 0.13 % (0.29 %, ss_cold) | 547 uW |
 
-| Load | Mode | Final state | Settle cycles, tt (worst corner) | Readout error, tt (worst corner) | Power, tt |
-| --- | --- | --- | --- | --- | --- |
-| 1 kOhm | tissue | CODE 0, 32 dB | 20.1 (20.1) | 2.58 % (4.64 %, ss_cold) | 553 uW |
-| 7.07 kOhm | tissue | CODE 0, 16 dB | 12.1 (12.1) | 1.17 % (3.13 %, ss_cold) | 553 uW |
-| 50 kOhm | tissue | CODE 0, 0 dB | 4.1 (4.1) | 1.01 % (2.90 %, ss_cold) | 553 uW |
-| 100 Ohm | load | CODE 1, 32 dB | 24.1 (24.1) | 2.76 % (4.89 %, ss_cold) | 553 uW |
-| 707 Ohm | load | CODE 0, 24 dB | 16.1 (16.1) | 1.35 % (3.40 %, ss_cold) | 553 uW |
-| 5 kOhm | load | CODE 0, 8 dB | 8.1 (12.1, ss_cold) | 0.93 % (2.92 %, ss_cold) | 553 uW |
+Limits: settling within 48 cycles, readout error within 5 % (stretch 2 %,
+met at every load and corner), power at most 600 uW at tt excluding the load
+current. With mismatch added, the readout budget in the datasheet comes to
+2.6 %.
 
-Limits: settling within 48 cycles, readout error within 5 % (stretch 2 %),
-power at most 600 uW at tt excluding the load current. At ss_cold the skin
-current is 2.9 to 3.2 % under nominal (electrode-level error printed by the
-same benches), because the bias and DAC outputs are not cascoded yet. That
-is most of the error there, and it is on the pending list.
+| Row | Limit | Worst figure (where) | Netlist | Status |
+| --- | --- | --- | --- | --- |
+| pga_noise | at most 40 nV/rtHz | 29.3 nV/rtHz (ss_cold, 85 C) | schematic | met (stretch 25 missed) |
+| pga_phase_margin | at least 55 deg | 61.5 deg (ff_hot, 0 dB) | schematic | met |
+| cm_phase_margin | at least 55 deg | 67.0 deg (ss_cold, 0 dB, CODE 0, load mode) | schematic | met |
+| cm_startup | at most 400 us | 12.4 us (ff_hot, from VDD) | schematic | met |
+| comparator_offset | sigma at most 1.5 mV | 0.73 mV (tt, 30 samples) | extracted layout | met |
+| comparator_noise | at most 0.4 mVrms | 0.085 mVrms (ff_hot, estimate from .noise) | extracted layout | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | met |
+| model_agreement, logic_bench, flow rows | | | | not built, pending |
 
-| Row | Limit | Worst figure (where) | Status |
-| --- | --- | --- | --- |
-| pga_phase_margin | at least 55 deg | 55.9 deg (ff_hot, 8 dB) | met |
-| cm_phase_margin | at least 55 deg | 67.6 deg (ss_cold, 0 dB, CODE 0, tissue) | met |
-| cm_startup | at most 400 us | 10.8 us (tt, from VDD) | met |
-| comparator_offset | sigma at most 1.5 mV | 0.73 mV (tt, 30 samples) | met on the schematic, layout not drawn |
-| comparator_noise | at most 0.4 mVrms | 0.088 mVrms (ff_hot, estimate from .noise) | met on the schematic, layout not drawn |
-| pga_noise | at most 40 nV/rtHz | 49.2 nV/rtHz (ss_cold, 85 C) | not met, pending |
-| logic_reset | 0 unknown outputs | 0 | met |
-| model_agreement, logic_bench, flow rows | | | not built, pending |
+The comparator's own configuration (`signoff/comparator.toml`, kind analog)
+passes: zero DRC errors in Magic and KLayout, an LVS match of 55 devices and
+9 ports, and its trip row at most 0.35 mV from the string's threshold at
+every corner on the extracted netlist. It is 82.2 um by 212.3 um
+(17,482 um2). The planted layout fault (one tail's drain wired to the other
+tail) is caught by LVS.
 
 Rows of the project's own configuration, kept from the design reviews:
 
 | Row | Limit | Worst figure (where) | Status |
 | --- | --- | --- | --- |
-| comparator_trip_vl, comparator_trip_vh | within 3 mV | 0.023 mV, 0.036 mV (ff_hot) | met |
-| pga_tail_margin | at least 50 mV | 102 mV (ss_cold) | met |
-| offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 4.32 % (ss_cold) | met |
+| injector_error | at most 1 % | 0.45 % (ss_cold, every code and mode) | met |
+| injector_mismatch | 3 sigma within 1.5 % | mean -0.20 %, 3 sigma 0.92 % (tt, 30 samples) | met |
+| pga_gain_mismatch | sigma at most 0.33 % | 0.21 % (tt, 32 dB, 30 samples) | met |
+| pga_tail_margin | at least 50 mV | 66.9 mV (ss_cold) | met |
+| cm_tail_margin | at least 50 mV | 63.6 mV (ss_cold) | met |
+| comparator_trip_vl, comparator_trip_vh | within 3 mV | 0.36 mV, 0.35 mV (ff_hot, extracted comparator) | met |
+| offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 1.11 % (ss_cold) | met |
 | open_over, open_lock | OVER set, LOCK low | OVER 1, LOCK 0 at every corner | met |
-| reset_current | at most 0.05 uA | 0.0006 uA (ff_hot) | met |
+| reset_current | at most 0.05 uA | 0.0002 uA (ff_hot) | met |
 
-The planted fault (the demodulator's phases swapped) fails channel_typical,
-as it must. The verdict of that run is `SIGNOFF OPEN`: every failing item is
-on the pending list.
+The planted circuit fault (the demodulator's phases swapped) fails
+channel_typical, as it must. The verdict of the models configuration is
+`SIGNOFF OPEN`: the only failing items are the rows of the model, the logic
+bench and the flow, which are not built yet and are on the pending list.
 
-The complete table of rows, with the corners that were run and the rows that
-are still open, is printed by `.ci/run`. Every row not met yet, and every part
-not built yet, is listed in `signoff/pending` with its reason.
+That `.ci/run` took 90 minutes on 8 cores (561 CPU-minutes), with the
+corner crossings running beside it at low priority, three times the 30
+minutes that CI aims at. The channel runs take 10 to 16 minutes each on one
+core, and there are 28 of them with the planted fault's.
+
+The corner crossings that the sign-off corners leave out are recorded in
+`doc/crossings.rst`. The complete table of rows is printed by `.ci/run`, and
+every part not built yet is listed in `signoff/pending` with its reason.
 
 ## Using it
 
@@ -96,10 +112,16 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | Command | What it does |
 | --- | --- |
 | `make channel` | Runs the whole channel at the typical corner, tissue mode, 7.07 kOhm, prints the settle cycles, readout error and power, and saves the search as `build/channel_search.png`. |
-| `make test` | Builds the logic and runs the project's tests: the reset test and the directed test of the search logic in Icarus, and a short co-simulation in ngspice. |
+| `make test` | Builds the logic and draws the comparator's layout in Magic (`build/layout`), then runs the project's tests: the reset test and the directed test of the search logic in Icarus, and a short co-simulation in ngspice. |
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on
 every configuration in `signoff/`, and prints `signoff/pending`.
+
+Outside CI, `make crossings` runs each block's shortest bench at the
+crossings of the supply, temperature and process ranges that the sign-off
+corners leave out and writes `doc/crossings_table.rst`, and
+`make crossings-channel CROSSING=NAME` runs the channel at its lowest loads
+at one of them. `make layout-plot` renews the layout picture.
 
 ## Sign-off
 
@@ -110,9 +132,11 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failing item is on the pending list, which is the state of this first
 circuit.
 
-Tools used: ngspice 45 with `d_cosim`, Icarus Verilog, GNU make, Python 3
-with numpy and matplotlib from PyPI for the plot (installed by `make channel`
-into `build/venv`), and the SKY130 kit under `$PDK_ROOT`.
+Tools used: ngspice 45 with `d_cosim`, Icarus Verilog, Magic, Netgen and
+KLayout (the last two through `signoff`), GNU make, Python 3 with numpy and
+matplotlib from PyPI for the plot (installed by `make channel` into
+`build/venv`), KLayout's Python module for the layout picture, and the
+SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -120,8 +144,10 @@ into `build/venv`), and the SKY130 kit under `$PDK_ROOT`.
 | --- | --- |
 | `spice/` | one subcircuit a file: bias, current_dac, h_bridge, cm_amp, pga_ota, pga, demodulator, references, comparator, and the analog top `channel` |
 | `rtl/` | the search logic and its co-simulation wrapper |
+| `layout/` | the comparator's Magic script, which places the kit's devices and writes its own routing |
 | `benches/` | ngspice decks named as the rows name them |
 | `tests/` | logic tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `scripts/` | the search plot |
+| `signoff/` | the sign-off configurations (the channel's, kind models, and the comparator's, kind analog), the locked limits and the pending list |
+| `crossings/` | the configuration of the corner crossings, outside CI |
+| `scripts/` | the search plot, the layout picture and the crossings table |
 | `doc/` | datasheet, design review, design failures and plots |

@@ -68,8 +68,8 @@ amplifier noise (25 nV/rtHz) is missed at all of them, at 29.2 to
 - The amplifier's and the common-mode amplifier's tails keep 67 mV and
   64 mV of saturation margin at the slow crossings, as at ss_cold.
 
-An earlier pass of the same benches, before the common-mode amplifier's
-mirrors were halved, found that loop at 46 deg at ss_low_cold and 54 deg at
+An earlier pass of the same benches, before the string unit and the
+common-mode amplifier's mirrors were changed, found that loop at 46 deg at ss_low_cold and 54 deg at
 ss_low_hot (noted in ``doc/failures.rst``), and the figures above are those
 of the mended circuit.
 

@@ -78,8 +78,8 @@ Amplifier
 - **Gain mismatch rose with the lighter string.** Halving the unit's width
   to double the string's resistance raised the gain sigma at 32 dB from
   0.30 to 0.42 % over 30 samples, because the 20 units of the centre set
-  it. Fix: the unit is 6 um by 3.3 um, the same 248 Ohm at 20 um2, and the
-  sigma is 0.17 % (pga_gain, tt, schematic).
+  it. A unit of 6 um by 3.3 um, the same 248 Ohm at 20 um2, brought the
+  sigma to 0.17 % (pga_gain, tt, schematic), but see the next entry.
 - **The larger string unit cost the common-mode loop 25 deg.** At 6 um by
   3.3 um the string's distributed capacitance put a pole near 2 MHz at the
   centre tap, which the common-mode loop senses, and cm_loop read 38.8 deg

@@ -129,8 +129,8 @@ The project needs `signoff`, the sign-off command of this flow. It runs the
 benches at the typical, slow and fast corners, holds each figure to the
 specification's limits, and checks the planted faults. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failing item is on the pending list, which is the state of this first
-circuit.
+every failing item is on the pending list, which is the state of the
+channel until its model, the logic bench and the flow are built.
 
 Tools used: ngspice 45 with `d_cosim`, Icarus Verilog, Magic, Netgen and
 KLayout (the last two through `signoff`), GNU make, Python 3 with numpy and

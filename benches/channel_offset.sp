@@ -1,5 +1,5 @@
 * channel_offset: whole channel from reset with a 3-sigma amplifier offset, tissue mode
-.param vdd=1.8 mode=0 rload=1000 tstop=10.6m trst=10u window_end=52 vos=4m
+.param vdd=1.8 mode=0 rload=1000 tstop=10.6m trst=10u vos=4m
 .include ../spice/pga.spice
 .include ../spice/channel.spice
 .include channel_run.inc

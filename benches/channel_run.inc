@@ -1,6 +1,6 @@
 * WHOLE-CHANNEL RUN
-* The including deck sets vdd, mode, rload, the reset release trst, the run
-* length tstop, the PH rise window_end that ends the readout window, and vos.
+* The including deck sets vdd, mode, rload, the reset release trst, the
+* longest run tstop, and vos.
 
 * SUPPLY AND REFERENCE
 Vsupply vdd_src 0 {vdd}
@@ -80,16 +80,38 @@ Rdc_b ref_b 0 1g
 .csparam mode_v={mode}
 .csparam tstop={tstop}
 .csparam trst={trst}
-.csparam window_end={window_end}
 
 .control
 set num_threads=1
 save vdd_src i(vsupply) i(vload) outp outn ph lock over under
 + gain0 gain1 gain2 c0 c1 c2 ref_a ref_b elp eln
-tran 0.5u $&tstop 0 2u
-
 let half = vdd_v/2
-let end_t = tstop - 50u
+
+* TOLERANCE
+* reltol 1e-3 in the channel runs, 1e-4 elsewhere. At tt, 1 kOhm, tissue
+* mode the readout error came to 1.0577 % with 1e-4 and 1.0855 % with 1e-3,
+* 0.03 points apart, for half the run time.
+option reltol=1e-3
+
+* END OF THE RUN
+* The run pauses when LOCK rises and ends 5.6 chopping cycles later, so the
+* readout window below, the last four whole cycles, starts at the second PH
+* rise after LOCK. Over the 1 kOhm tissue run at tt that window read
+* 0.002 % from the one that ended at cycle 52. A run that never locks
+* lasts tstop.
+stop when v(lock) > $&half
+tran 0.5u $&tstop 0 10u
+let t_paused = time[length(time) - 1]
+if t_paused lt tstop - 1u
+  delete all
+  let t_last = t_paused + 1.12m
+  if t_last lt tstop
+    stop when time > $&t_last
+  end
+  resume
+end
+let t_run = time[length(time) - 1]
+let end_t = t_run - 10u
 
 * FINAL STATE
 meas tran g0_end find v(gain0) at=end_t
@@ -118,9 +140,9 @@ echo "under = $&under_flag"
 * READOUT WINDOW
 * The last four whole chopping cycles, between PH rising edges, so the
 * amplifier offset ripple averages out.
-let window_start = window_end - 4
-meas tran t_start when v(ph)=half rise=$&window_start
-meas tran t_end when v(ph)=half rise=$&window_end
+meas tran t_end when v(ph)=half rise=last
+let window_td = t_end - 900u
+meas tran t_start when v(ph)=half rise=1 td=window_td
 let span = t_end - t_start
 let chop_sign = 2*(v(ph) gt half) - 1
 let out_diff = v(outp) - v(outn)

@@ -62,7 +62,7 @@ while pass < 2
   end
   alterparam center = $&center
   reset
-  tran 10n 530u 0 50n
+  tran 10n 530u 0 250n
   let supply = v(vdd)[0]
   let half = supply/2
   let vdiff = v(inp) - v(inn)

@@ -1,6 +1,13 @@
 * Binary current DAC for the electrode drive, PMOS source and NMOS sink.
 * A cell of weight w holds 4w identical units. C_b enables w of them and
 * C_b with MODE the other 3w, so load mode is exactly four times tissue mode.
+*
+* The k units a select switches together are one instance with k = units,
+* which the kit's mult and m turn into k parallel devices. The kit draws
+* the mismatch of such a group once with its sigma divided by sqrt(k),
+* the spread of the sum of k independent units, so the groups' currents
+* scatter as the drawn units' sums do. The units of a group share their
+* switch and cascode nodes, as they may in the layout.
 
 * UNITS
 * A source unit is a switch at VDD, an lvt mirror device and a cascode
@@ -9,30 +16,17 @@
 * theirs closed. An open switch leaves three devices in series between VDD
 * and SRC, so the units' drains join SRC without a group switch, whose
 * leakage at ff_hot and drop at ss_cold were both too large.
-.subckt dac_punit D G C OFF VDD
-XS s OFF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ regular for low leakage open, under 20 mV closed
-XM mid G s VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=16 as=3.48 ad=3.48 ps=24.58 pd=24.58  $ 192 um2 for matching, VDSAT 0.35 to 0.49 V at 5 uA
-XC D C mid VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ W/L 16, VDSAT 0.10 to 0.13 V
+.subckt dac_punit D G C OFF VDD k=1
+XS s OFF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 mult={k} m={k}  $ regular for low leakage open, under 20 mV closed
+XM mid G s VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 mult={k} m={k}  $ 192 um2 for matching, VDSAT 0.35 to 0.49 V at 5 uA
+XC D C mid VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 mult={k} m={k}  $ W/L 16, VDSAT 0.10 to 0.13 V
 .ends dac_punit
 
 * A sink unit is a mirror device under an lvt cascode that shares its gate.
-.subckt dac_nunit D G VSS
-XM mid G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ 5 uA at 0.16 to 0.22 V VDSAT
-XC D G mid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ W/L 40, weak inversion, leaves XM 0.22 to 0.26 V
+.subckt dac_nunit D G VSS k=1
+XM mid G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 mult={k} m={k}  $ 5 uA at 0.16 to 0.22 V VDSAT
+XC D G mid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 mult={k} m={k}  $ W/L 40, weak inversion, leaves XM 0.22 to 0.26 V
 .ends dac_nunit
-
-* UNIT GROUPS
-.subckt dac_pgroup3 D G C OFF VDD
-X1 D G C OFF VDD dac_punit
-X2 D G C OFF VDD dac_punit
-X3 D G C OFF VDD dac_punit
-.ends dac_pgroup3
-
-.subckt dac_ngroup3 D G VSS
-X1 D G VSS dac_nunit
-X2 D G VSS dac_nunit
-X3 D G VSS dac_nunit
-.ends dac_ngroup3
 
 * LOGIC INPUT
 * ON follows IN, OFF is its complement.
@@ -66,8 +60,7 @@ XM A ON B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * reference
 * IB pulls 10 uA out of two units whose mirror gates sit at the cascode
 * drain, so IB stays one lvt VSG below VDD, about 0.5 V at ss and 1.62 V.
-XPD1 IB IB pcas VSS VDD dac_punit
-XPD2 IB IB pcas VSS VDD dac_punit
+XPD IB IB pcas VSS VDD dac_punit k=2
 
 * cascode bias
 * The diode is an lvt device of low W/L, so the cascode gate follows the
@@ -89,58 +82,42 @@ XA1 C1 MODE a1_on a1_off VDD VSS dac_and
 XA2 C2 MODE a2_on a2_off VDD VSS dac_and
 
 * source, base cell (one unit always, three with MODE)
-XPB1 SRC IB pcas VSS VDD dac_punit
-XPB3 SRC IB pcas mode_off VDD dac_pgroup3
+XPB1 SRC IB pcas VSS VDD dac_punit k=1
+XPB3 SRC IB pcas mode_off VDD dac_punit k=3
 
 * source, bit 0
-XP01 SRC IB pcas c0_off VDD dac_punit
-XP03 SRC IB pcas a0_off VDD dac_pgroup3
+XP01 SRC IB pcas c0_off VDD dac_punit k=1
+XP03 SRC IB pcas a0_off VDD dac_punit k=3
 
 * source, bit 1
-XP11a SRC IB pcas c1_off VDD dac_punit
-XP11b SRC IB pcas c1_off VDD dac_punit
-XP13a SRC IB pcas a1_off VDD dac_pgroup3
-XP13b SRC IB pcas a1_off VDD dac_pgroup3
+XP11 SRC IB pcas c1_off VDD dac_punit k=2
+XP13 SRC IB pcas a1_off VDD dac_punit k=6
 
 * source, bit 2
-XP21a SRC IB pcas c2_off VDD dac_punit
-XP21b SRC IB pcas c2_off VDD dac_punit
-XP21c SRC IB pcas c2_off VDD dac_punit
-XP21d SRC IB pcas c2_off VDD dac_punit
-XP23a SRC IB pcas a2_off VDD dac_pgroup3
-XP23b SRC IB pcas a2_off VDD dac_pgroup3
-XP23c SRC IB pcas a2_off VDD dac_pgroup3
-XP23d SRC IB pcas a2_off VDD dac_pgroup3
+XP21 SRC IB pcas c2_off VDD dac_punit k=4
+XP23 SRC IB pcas a2_off VDD dac_punit k=12
 
 * sink, base cell
-XNB1 nb_1 ngate VSS dac_nunit
-XNB3 nb_3 ngate VSS dac_ngroup3
+XNB1 nb_1 ngate VSS dac_nunit k=1
+XNB3 nb_3 ngate VSS dac_nunit k=3
 XSNB1 SNK nb_1 VDD VSS dac_nswitch
 XSNB3 SNK nb_3 mode_on VSS dac_nswitch
 
 * sink, bit 0
-XN01 n0_1 ngate VSS dac_nunit
-XN03 n0_3 ngate VSS dac_ngroup3
+XN01 n0_1 ngate VSS dac_nunit k=1
+XN03 n0_3 ngate VSS dac_nunit k=3
 XSN01 SNK n0_1 c0_on VSS dac_nswitch
 XSN03 SNK n0_3 a0_on VSS dac_nswitch
 
 * sink, bit 1
-XN11a n1_1 ngate VSS dac_nunit
-XN11b n1_1 ngate VSS dac_nunit
-XN13a n1_3 ngate VSS dac_ngroup3
-XN13b n1_3 ngate VSS dac_ngroup3
+XN11 n1_1 ngate VSS dac_nunit k=2
+XN13 n1_3 ngate VSS dac_nunit k=6
 XSN11 SNK n1_1 c1_on VSS dac_nswitch
 XSN13 SNK n1_3 a1_on VSS dac_nswitch
 
 * sink, bit 2
-XN21a n2_1 ngate VSS dac_nunit
-XN21b n2_1 ngate VSS dac_nunit
-XN21c n2_1 ngate VSS dac_nunit
-XN21d n2_1 ngate VSS dac_nunit
-XN23a n2_3 ngate VSS dac_ngroup3
-XN23b n2_3 ngate VSS dac_ngroup3
-XN23c n2_3 ngate VSS dac_ngroup3
-XN23d n2_3 ngate VSS dac_ngroup3
+XN21 n2_1 ngate VSS dac_nunit k=4
+XN23 n2_3 ngate VSS dac_nunit k=12
 XSN21 SNK n2_1 c2_on VSS dac_nswitch
 XSN23 SNK n2_3 a2_on VSS dac_nswitch
 

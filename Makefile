@@ -1,7 +1,7 @@
 PYTHON ?= python3
 ROOT := $(CURDIR)
 
-.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel clean
+.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel clean venv
 
 all: logic layout
 
@@ -39,9 +39,12 @@ test: all logic-test
 # PLOTTING ENVIRONMENT
 VENV := build/venv
 
-$(VENV)/bin/python:
+$(VENV)/bin/python: requirements.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy matplotlib
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/bin/python
 
 # MAIN JOB
 # The whole channel at the typical corner for the middle tissue load.

@@ -1,0 +1,16 @@
+from .channel import (
+    CHOP_PERIOD_S,
+    CODES,
+    GAIN_STEPS,
+    MODES,
+    Channel,
+    Comparator,
+    ParamError,
+    Params,
+    load_params,
+    nominal_current_a,
+    nominal_gain,
+    nominal_params,
+    params_from_dict,
+    skin_demodulated_ohm,
+)

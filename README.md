@@ -35,29 +35,32 @@ co-simulated in ngspice through `d_cosim` and Icarus.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-e8f3c4f (2026-12-23), that is `signoff run` on `signoff/comparator.toml`
+081d149 (2026-12-23), that is `signoff run` on `signoff/comparator.toml`
 and `signoff/hiprange_sense.toml` over the corners tt, ss_cold (ss, 1.62 V,
 -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
 resistors and capacitors). The comparator is simulated from its extracted
 layout in every bench that holds it. Every other block is its schematic,
 with junction areas and estimated wire loads, and the search logic is
-co-simulated. Each channel run starts from reset and lasts 52 chopping
-cycles. The readout error is taken against an ideal demodulation of a
-second copy of the bench skin model, over the last four whole cycles.
+co-simulated. Each channel run starts from reset and ends 5.6 chopping
+cycles after LOCK rises, or after 52 cycles when it never locks. The
+readout error is taken against an ideal demodulation of a second copy of
+the bench skin model, over the last four whole cycles, which start at the
+second PH rise after LOCK. The channel runs use reltol 1e-3 and every other
+bench 1e-4.
 
 | Load | Mode | Settle cycles, tt (worst corner) | Readout error, tt (worst corner) | Power, tt |
 | --- | --- | --- | --- | --- |
-| 1 kOhm | tissue | 20.1 (20.1) | 1.06 % (1.43 %, ss_cold) | 547 uW |
-| 7.07 kOhm | tissue | 12.1 (12.1) | 0.17 % (0.40 %, ss_cold) | 547 uW |
-| 50 kOhm | tissue | 4.1 (4.1) | 0.05 % (0.24 %, ss_cold) | 547 uW |
-| 100 Ohm | load | 24.1 (24.1) | 1.07 % (1.48 %, ss_cold) | 547 uW |
-| 707 Ohm | load | 16.1 (16.1) | 0.09 % (0.37 %, ss_cold) | 547 uW |
-| 5 kOhm | load | 8.1 (8.1) | 0.13 % (0.29 %, ss_cold) | 547 uW |
+| 1 kOhm | tissue | 20.1 (20.1) | 1.05 % (1.43 %, ss_cold) | 547 uW |
+| 7.07 kOhm | tissue | 12.1 (12.1) | 0.16 % (0.41 %, ss_cold) | 547 uW |
+| 50 kOhm | tissue | 4.1 (4.1) | 0.03 % (0.24 %, ff_hot) | 547 uW |
+| 100 Ohm | load | 24.1 (24.1) | 1.06 % (1.47 %, ss_cold) | 547 uW |
+| 707 Ohm | load | 16.1 (16.1) | 0.09 % (0.38 %, ss_cold) | 547 uW |
+| 5 kOhm | load | 8.1 (8.1) | 0.14 % (0.38 %, ff_hot) | 547 uW |
 
 Limits: settling within 48 cycles, readout error within 5 % (stretch 2 %,
 met at every load and corner), power at most 600 uW at tt excluding the load
 current. With mismatch added, the readout budget in the datasheet comes to
-2.6 %.
+2.8 %.
 
 | Row | Limit | Worst figure (where) | Netlist | Status |
 | --- | --- | --- | --- | --- |
@@ -82,12 +85,12 @@ Rows of the project's own configuration, kept from the design reviews:
 | Row | Limit | Worst figure (where) | Status |
 | --- | --- | --- | --- |
 | injector_error | at most 1 % | 0.45 % (ss_cold, every code and mode) | met |
-| injector_mismatch | 3 sigma within 1.5 % | mean -0.20 %, 3 sigma 0.92 % (tt, 30 samples) | met |
+| injector_mismatch | 3 sigma within 1.5 % | mean -0.22 %, 3 sigma 1.16 % (tt, 30 samples) | met |
 | pga_gain_mismatch | sigma at most 0.33 % | 0.21 % (tt, 32 dB, 30 samples) | met |
 | pga_tail_margin | at least 50 mV | 66.9 mV (ss_cold) | met |
 | cm_tail_margin | at least 50 mV | 63.6 mV (ss_cold) | met |
 | comparator_trip_vl, comparator_trip_vh | within 3 mV | 0.36 mV, 0.35 mV (ff_hot, extracted comparator) | met |
-| offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 1.11 % (ss_cold) | met |
+| offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 1.12 % (ss_cold) | met |
 | open_over, open_lock | OVER set, LOCK low | OVER 1, LOCK 0 at every corner | met |
 | reset_current | at most 0.05 uA | 0.0002 uA (ff_hot) | met |
 
@@ -96,10 +99,11 @@ channel_typical, as it must. The verdict of the models configuration is
 `SIGNOFF OPEN`: the only failing items are the rows of the model, the logic
 bench and the flow, which are not built yet and are on the pending list.
 
-That `.ci/run` took 90 minutes on 8 cores (561 CPU-minutes), with the
-corner crossings running beside it at low priority, three times the 30
-minutes that CI aims at. The channel runs take 10 to 16 minutes each on one
-core, and there are 28 of them with the planted fault's.
+That `.ci/run` took 27.6 minutes on 8 cores with nothing else running:
+2.2 minutes for the comparator's configuration, 19.5 minutes for the rows
+of the models configuration and 6.8 minutes for its planted fault, whose
+channel never locks and so runs all 52 cycles. A channel run takes 1 to 5
+minutes on one core.
 
 The corner crossings that the sign-off corners leave out are recorded in
 `doc/crossings.rst`. The complete table of rows is printed by `.ci/run`, and

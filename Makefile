@@ -34,9 +34,10 @@ layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png
 
 # TESTS
-test: all logic-test
+# The Python environment is made here because the sign-off's logic bench runs in it.
+test: all logic-test venv
 
-# PLOTTING ENVIRONMENT
+# PYTHON ENVIRONMENT
 VENV := build/venv
 
 $(VENV)/bin/python: requirements.txt

@@ -36,7 +36,7 @@ def main():
         runner = get_runner("icarus")
         runner.build(sources=[ROOT / "rtl" / "search.sv"], hdl_toplevel="search",
                      build_dir=work / "sim_build", always=True, log_file=work / "build.log")
-    except (subprocess.CalledProcessError, SystemExit, ValueError) as error:
+    except (subprocess.CalledProcessError, RuntimeError, SystemExit, ValueError) as error:
         broken(f"build failed ({error})", work / "build.log")
 
     # SIMULATION

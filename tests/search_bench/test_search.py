@@ -8,8 +8,8 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
-from cocotb.utils import get_sim_time
 
 import model
 
@@ -209,11 +209,14 @@ class Bench:
         await FallingEdge(self.dut.clk)
         await Timer(offset_ns, unit="ns")
 
-    async def reset(self, mode, load, offset_ns=7_300):
-        await self.off_edge(offset_ns)
+    def assert_reset(self):
         self.dut.rstn.value = 0
         self.drive = (1, 0, 0)
         self.retarget()
+
+    async def reset(self, mode, load, offset_ns=7_300):
+        await self.off_edge(offset_ns)
+        self.assert_reset()
 
         await Timer(RESET_NS, unit="ns")
         self.dut.mode.value = mode
@@ -417,9 +420,7 @@ async def reset_mid_search(dut):
 
         start_ns = await bench.reset(mode, load)
         await bench.wait_until(start_ns + round(entry["after_cycles"] * CYCLE_NS))
-        dut.rstn.value = 0
-        bench.drive = (1, 0, 0)
-        bench.retarget()
+        bench.assert_reset()
         await Timer(1_000, unit="ns")
         outputs = {name: read(getattr(dut, name)) for name in
                    ("byp", "ph", "stb", "code", "gsel", "gain", "lock", "over", "under")}

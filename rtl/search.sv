@@ -128,16 +128,21 @@ module search (
                 else
                     under_next = gain == GAIN_MAX;
             end else if (too_high) begin
-                if (code != 3'd0)
+                // A reading above the window restarts the search from the
+                // least current and gain, so the state it ends in is the one
+                // a search from reset finds for the same load.
+                if (code != 3'd0 || gain != 3'd0) begin
                     code_next = 3'd0;
-                else if (gain != 3'd0)
-                    gain_next = gain - 3'd1;
-                else
+                    gain_next = 3'd0;
+                end else begin
                     over_next = 1'b1;
+                end
             end else if (code != 3'd0 && hold_count == 5'd31) begin
-                // Every 32nd hold above code 0 retries code 0, so a load
-                // that drifted up is read again with the least current.
+                // Every 32nd hold above code 0 searches again from the least
+                // current and gain, so a load that drifted up is read with
+                // the least current.
                 code_next = 3'd0;
+                gain_next = 3'd0;
             end else begin
                 hold_next = hold_count + 5'd1;
                 lock_next = 1'b1;

@@ -124,8 +124,8 @@ module search_directed_tb;
         check(code == 3 && gain == 4 && lock, "40 Ohm load holds at code 3, 32 dB");
         load_ohm = 200.0;
         wait_clk(DWELL);
-        check(code == 0 && gain == 4 && !lock, "too high at code 3 returns to code 0");
-        wait_clk(DWELL);
+        check(code == 0 && gain == 0 && !lock, "too high at code 3 restarts from code 0, 0 dB");
+        wait_clk(5 * DWELL);
         check(code == 0 && gain == 4 && lock, "200 Ohm load holds at code 0, 32 dB");
 
         // RIPPLE AT THE WINDOW EDGES
@@ -149,8 +149,8 @@ module search_directed_tb;
             elapsed++;
         end
         check(elapsed == 31 * DWELL, "retry of code 0 on the 32nd hold dwell");
-        check(!lock, "retry clears lock");
-        wait_clk(2 * DWELL);
+        check(gain == 0 && !lock, "retry starts from 0 dB and clears lock");
+        wait_clk(6 * DWELL);
         check(code == 1 && gain == 4 && lock, "search returns to code 1 after the retry");
 
         // OPEN ELECTRODE
@@ -173,7 +173,7 @@ module search_directed_tb;
         // The search must end where a search from reset ends, not at the
         // first code below VH.
         load_ohm = 100.0;
-        wait_clk(4 * DWELL);
+        wait_clk(8 * DWELL);
         check(code == 1 && gain == 4 && lock, "100 Ohm after a short ends at code 1, 32 dB");
 
         // MODE CHANGE

@@ -20,6 +20,14 @@ Search logic
   had both strobes agree, so a rule of "too low on both strobes" passed as
   well as the intended "either". Fix: sequences with one strobe low and one
   strobe high are in the directed test, for both thresholds.
+- **The state after a load step depended on the path.** The cocotb bench
+  found two drawn load-mode steps upward (100 to 502 Ohm, 454 Ohm to
+  2.6 kOhm) that ended one gain step above where a search from reset ends.
+  On a reading above the window the search went to CODE 0 and then lowered
+  the gain one step a dwell, so it stopped at the highest gain inside the
+  window, while a search from reset stops at the lowest. The current was
+  the least either way. Fix: a reading above the window, and the periodic
+  retry above CODE 0, restart the search from CODE 0 at 0 dB.
 
 Benches
 -------

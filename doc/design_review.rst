@@ -114,10 +114,12 @@ These cases came from a second reading of the plan.
      - After a short cleared, the search stopped at the first code under
        VH, up to 2.5 times the current a reading needs.
      - major
-     - Too high at CODE above 0 returns to CODE 0, and every 32nd hold
-       dwell above CODE 0 retries CODE 0.
+     - A reading above the window, unless at CODE 0 and 0 dB, restarts
+       the search from CODE 0 at 0 dB, and so does every 32nd hold dwell
+       above CODE 0. The search then ends where a search from reset ends.
      - The short-cleared and retry sequences in
-       the directed test of the search logic (``tests/search_directed_tb.sv``).
+       the directed test of the search logic (``tests/search_directed_tb.sv``),
+       and the load steps of the cocotb bench (``search_bench``).
    * - 3
      - The amplified PGA offset leaves a 5 kHz ripple on OUTP and OUTN of
        up to 38 % of a reading at 1 kOhm and 32 dB, so one sample is not

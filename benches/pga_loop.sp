@@ -110,5 +110,6 @@ let fc_cm_mhz = fc_cm/1e6
 echo "fc_dm_mhz = $&fc_dm_mhz"
 echo "fc_cm_mhz = $&fc_cm_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+wrdata loop.dat db_dm ph_dm
 .endc
 .end

@@ -65,6 +65,7 @@ echo "gain_db_5k = $&gain_db_5k"
 * around 5 kHz are interpolated on a log frequency scale.
 noise v(outp,outn) Vsrc dec 20 10 100meg
 setplot noise1
+wrdata noise.dat inoise_spectrum
 let f = real(frequency)
 let n = length(f)
 let k = 0

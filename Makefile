@@ -1,7 +1,7 @@
 PYTHON ?= python3
 ROOT := $(CURDIR)
 
-.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel clean venv
+.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel clean venv datasheet-plots
 
 all: logic layout
 
@@ -32,6 +32,16 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png
+
+# DATASHEET CURVES
+# From one sign-off run folder of the models configuration, named in LABEL.
+RUN ?= build/signoff/hiprange_sense
+LABEL ?= local sign-off run
+
+datasheet-plots: $(VENV)/bin/python
+	$(VENV)/bin/python scripts/plot_datasheet.py $(RUN) "$(LABEL)"
+	$(VENV)/bin/python scripts/plot_search.py $(RUN)/spec/channel_tissue/tt_rload_7071/search.dat \
+		doc/plots/search_tissue_7071.png --title "channel_tissue, tt, 7.07 kOhm, $(LABEL)"
 
 # TESTS
 # The Python environment is made here because the sign-off's logic bench runs in it.

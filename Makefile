@@ -1,7 +1,7 @@
 PYTHON ?= python3
 ROOT := $(CURDIR)
 
-.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel clean venv
+.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel flow clean venv
 
 all: logic layout
 
@@ -32,6 +32,10 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png
+
+# FLOW
+flow:
+	scripts/search_flow.sh build/flow
 
 # TESTS
 test: all logic-test

@@ -1,7 +1,11 @@
 PYTHON ?= python3
 ROOT := $(CURDIR)
 
+<<<<<<< HEAD
 .PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel clean venv datasheet-plots
+=======
+.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel flow clean venv
+>>>>>>> flow
 
 all: logic layout
 
@@ -33,10 +37,19 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png
 
+<<<<<<< HEAD
 # DATASHEET CURVES
 # From one sign-off run folder of the models configuration, named in LABEL.
 RUN ?= build/signoff/hiprange_sense
 LABEL ?= local sign-off run
+=======
+# FLOW
+flow:
+	scripts/search_flow.sh build/flow
+
+# TESTS
+test: all logic-test
+>>>>>>> flow
 
 datasheet-plots: $(VENV)/bin/python
 	$(VENV)/bin/python scripts/plot_datasheet.py $(RUN) "$(LABEL)"

@@ -1,11 +1,7 @@
 PYTHON ?= python3
 ROOT := $(CURDIR)
 
-<<<<<<< HEAD
-.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel clean venv datasheet-plots
-=======
-.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel flow clean venv
->>>>>>> flow
+.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel flow clean venv datasheet-plots
 
 all: logic layout
 
@@ -37,19 +33,14 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png
 
-<<<<<<< HEAD
-# DATASHEET CURVES
-# From one sign-off run folder of the models configuration, named in LABEL.
-RUN ?= build/signoff/hiprange_sense
-LABEL ?= local sign-off run
-=======
 # FLOW
 flow:
 	scripts/search_flow.sh build/flow
 
-# TESTS
-test: all logic-test
->>>>>>> flow
+# DATASHEET CURVES
+# From one sign-off run folder of the models configuration, named in LABEL.
+RUN ?= build/signoff/hiprange_sense
+LABEL ?= local sign-off run
 
 datasheet-plots: $(VENV)/bin/python
 	$(VENV)/bin/python scripts/plot_datasheet.py $(RUN) "$(LABEL)"

@@ -37,16 +37,6 @@ layout-plot: layout
 flow:
 	scripts/search_flow.sh build/flow
 
-# DATASHEET CURVES
-# From one sign-off run folder of the models configuration, named in LABEL.
-RUN ?= build/signoff/hiprange_sense
-LABEL ?= local sign-off run
-
-datasheet-plots: $(VENV)/bin/python
-	$(VENV)/bin/python scripts/plot_datasheet.py $(RUN) "$(LABEL)"
-	$(VENV)/bin/python scripts/plot_search.py $(RUN)/spec/channel_tissue/tt_rload_7071/search.dat \
-		doc/plots/search_tissue_7071.png --title "channel_tissue, tt, 7.07 kOhm, $(LABEL)"
-
 # TESTS
 # The Python environment is made here because the sign-off's logic bench runs in it.
 test: all logic-test venv
@@ -60,6 +50,16 @@ $(VENV)/bin/python: requirements.txt
 	touch $@
 
 venv: $(VENV)/bin/python
+
+# DATASHEET CURVES
+# From one sign-off run folder of the models configuration, named in LABEL.
+RUN ?= build/signoff/hiprange_sense
+LABEL ?= local sign-off run
+
+datasheet-plots: $(VENV)/bin/python
+	$(VENV)/bin/python scripts/plot_datasheet.py $(RUN) "$(LABEL)"
+	$(VENV)/bin/python scripts/plot_search.py $(RUN)/spec/channel_tissue/tt_rload_7071/search.dat \
+		doc/plots/search_tissue_7071.png --title "channel_tissue, tt, 7.07 kOhm, $(LABEL)"
 
 # MAIN JOB
 # The whole channel at the typical corner for the middle tissue load.

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 ROOT := $(CURDIR)
 
-.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel clean venv
+.PHONY: all logic layout layout-plot test logic-test model-test channel crossings crossings-channel clean venv
 
 all: logic layout
 
@@ -34,9 +34,9 @@ layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png
 
 # TESTS
-test: all logic-test
+test: all logic-test model-test
 
-# PLOTTING ENVIRONMENT
+# PYTHON ENVIRONMENT
 VENV := build/venv
 
 $(VENV)/bin/python: requirements.txt
@@ -45,6 +45,9 @@ $(VENV)/bin/python: requirements.txt
 	touch $@
 
 venv: $(VENV)/bin/python
+
+model-test: $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q tests/model
 
 # MAIN JOB
 # The whole channel at the typical corner for the middle tissue load.

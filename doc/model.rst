@@ -1,0 +1,100 @@
+Channel model
+=============
+
+The model in ``model/`` reads the channel from a few block figures. The
+demodulated output is the demodulator's gain times the amplifier's gain at
+the step times the skin current at the code, times the skin's demodulated
+impedance. The reading divides that output by the nominal gain and current,
+as the readout does, and its error is taken against the ideal demodulation
+of the bench skin model.
+
+Two effects of the blocks enter beside the plain gains and currents:
+
+- The skin current changes with the skin voltage. The injector is read at
+  100 Ohm and at the compliance extreme (250 mV), and the model applies the
+  straight line through both to the mean skin voltage of each state.
+- The amplifier delays the skin voltage. Each edge loses the area of its
+  low-frequency group delay, so the model treats the amplifier as one pole
+  with that delay, in series with the skin's own 10 us pole.
+
+Parameters
+----------
+
+The command bench ``model`` (``model/bench.py``) simulates the blocks at its
+corner and writes ``model_params.json`` in its run folder. Every key but the
+last two is required, and a file that lacks one, or holds anything but a
+finite number where a number belongs, is refused with a ``ParamError``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Contents
+     - Deck
+   * - ``gain``
+     - amplifier gain at steps 0 to 4, from the electrodes, at 100 Hz
+     - ``pga``
+   * - ``amplifier_delay_us``
+     - group delay at each step, from the phase at 10 kHz (optional)
+     - ``pga``
+   * - ``current_ua``
+     - skin current at 0 V, each code in both modes
+     - ``injector``
+   * - ``current_slope_ua_per_v``
+     - change of that current with the skin voltage (optional)
+     - ``injector``
+   * - ``demodulator_gain``, ``demodulator_tau_us``
+     - mean output over a chopped input, and the 1 - 1/e time of its step
+     - ``demodulator``
+   * - ``comparator.vl``, ``comparator.vh``
+     - trip offset from VL and VH (ramp), and input noise (``.noise``)
+     - ``comparator_trip``, ``comparator_noise``
+
+The comparator's noise is an estimate from ``.noise`` integrated through
+the preamplifier's pole, because ngspice has no periodic noise analysis. It
+keeps the noise of the string and of the demodulator's resistors, which the
+channel decides with.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``agreement_pp``
+     - model readout error less the transistors', in percentage points, at
+       1 kOhm, tissue mode, CODE 0, 32 dB, with the whole channel held in that
+       state for 12 chopping cycles and read over the last four
+   * - ``worst_readout_error_pct``
+     - largest absolute readout error over 8 codes, 5 gains and 2 modes, each
+       state read at the load that puts its nominal output halfway between VL
+       and VH
+   * - ``wrong_dwell_rate``
+     - share of dwells whose decision differs from the one that the reading
+       calls for against the nominal VL and VH, worst of four readings 1 mV
+       inside and outside each edge, over 2,000,000 dwells each
+   * - ``lock_loss_per_hour``
+     - wrong dwells of the worse reading inside the window, per hour of
+       800 us dwells
+   * - ``readout_yield_pct``
+     - share of 10,000 parts, with the mismatch of ``model/mismatch.json``,
+       whose worst state reads within 5 %
+
+A dwell decides from the first and the last strobe of its last cycle, as
+the search logic does: too low when either is below VL, too high when both
+are above VH. Every strobe gets its own noise draw. The planned LOCK drop
+of the code 0 retry (every 32nd hold above CODE 0) is not counted as a loss.
+
+We leave out the ripple of the amplified amplifier offset at the strobes,
+and the comparator offset does not enter the readout yield, because a
+reading in the middle of the window does not depend on it. The gain sigma
+is known at 32 dB only, and is applied to every step.
+
+Running it
+----------
+
+``build/venv/bin/python -m pytest tests/model`` runs the model's tests, and
+``build/venv/bin/python -m model.bench --params FILE`` prints the model's
+figures for a parameter file without simulating.

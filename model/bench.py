@@ -146,6 +146,9 @@ def model_figures(params, seed, transistor_error_pct=None):
     figures["wrong_dwell_rate"] = max(wrong.values()) / RECORD_DWELLS
     figures.update({f"wrong_dwells_{name}": count for name, count in wrong.items()})
     figures["lock_loss_per_hour"] = records.lock_losses_per_hour(wrong, RECORD_DWELLS)
+    expected = records.expected_wrong_shares(params)
+    figures["expected_wrong_dwell_rate"] = max(expected.values())
+    figures["expected_lock_loss_per_hour"] = records.lock_losses_per_hour(expected, 1)
 
     sigmas = records.load_sigmas(MISMATCH_FILE)
     share, worst_part = records.readout_yield_pct(params, sigmas, YIELD_PARTS, seed, READOUT_LIMIT_PCT)

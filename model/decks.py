@@ -104,13 +104,16 @@ def pga_deck(setup):
               "Xamp vdd 0 ib1 ib2 elp eln amp_p amp_n cms g0 g1 g2 g3 g4 pga",
               "Ccms cms 0 50f",
               "Xdem vdd 0 vdd amp_p amp_n dem_p dem_n demodulator"]
+    ratio = "(v(amp_p) - v(amp_n))/(v(elp) - v(eln))"
     body = []
     for step in GAIN_STEPS:
         body += [f"alterparam step = {step}", "reset", "destroy all",
-                 f"ac lin 2 100 {DELAY_HZ:g}",
-                 "let ratio = (v(amp_p) - v(amp_n))/(v(elp) - v(eln))",
-                 *report(f"pga_gain_{step}", "mag(ratio)[0]"),
-                 *report(f"pga_delay_{step}_us", f"-1e6*ph(ratio)[1]/(2*{math.pi:.12g}*{DELAY_HZ:g})")]
+                 "ac lin 1 100 100",
+                 f"let ratio = {ratio}",
+                 *report(f"pga_gain_{step}", "mag(ratio)"),
+                 f"ac lin 1 {DELAY_HZ:g} {DELAY_HZ:g}",
+                 f"let ratio = {ratio}",
+                 *report(f"pga_delay_{step}_us", f"-1e6*ph(ratio)/(2*{math.pi:.12g}*{DELAY_HZ:g})")]
     return text(lines + control(body))
 
 
@@ -121,8 +124,7 @@ def injector_points():
     points = []
     for mode in range(len(MODES)):
         for code in CODES:
-            nominal = nominal_current_a(mode, code)
-            for place, load in (("low", LOW_LOAD_OHM), ("far", COMPLIANCE_V / nominal)):
+            for place, load in (("low", LOW_LOAD_OHM), ("far", compliance_load_ohm(mode, code))):
                 points.append((mode, code, place, load))
     return points
 
@@ -327,7 +329,7 @@ def channel_deck(setup, load_ohm, mode, code, step):
               for line in driven(f"c{bit}", "{vdd}" if (code >> bit) & 1 else "0")]
     lines += gain_pins(step)
     lines += channel_instance()
-    lines += ["Vsense elp skin_p 0", *skin("skin", "skin_p", "eln", "rload")]
+    lines += skin("skin", "elp", "eln", "rload")
     lines += ["Bcopy copy_b copy_a I = 1u*tanh(20*(v(ph) - {vdd/2}))",
               *skin("copy", "copy_a", "copy_b", "rload"),
               "Rcopy_a copy_a 0 1g",
@@ -355,3 +357,7 @@ def expected_figures():
               "trip_vl_offset_mv", "trip_vh_offset_mv", "noise_vl_mv_rms", "noise_vh_mv_rms",
               "channel_out_v", "channel_reference_ohm", "channel_readout_error_pct"]
     return names
+
+
+def compliance_load_ohm(mode, code):
+    return COMPLIANCE_V / nominal_current_a(mode, code)

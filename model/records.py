@@ -1,6 +1,7 @@
 """Long decision records and mismatch parts of the channel model."""
 
 import json
+import math
 from dataclasses import replace
 
 import numpy as np
@@ -75,6 +76,29 @@ def wrong_dwell_counts(params, count, seed, margin_v=EDGE_MARGIN_V, chunk=1_000_
             left -= size
         wrong[name] = total
     return wrong
+
+
+# The same shares from the normal distribution, which reach rates far below
+# what a record of fixed length can show.
+def below(threshold_v, output_v, comparator):
+    """Chance that one strobe finds the output below threshold_v."""
+    offset = threshold_v + 1e-3 * comparator.offset_mv - output_v
+    sigma = 1e-3 * comparator.noise_mv_rms
+    if sigma <= 0:
+        return float(offset >= 0)
+    return 0.5 * math.erfc(-offset / (sigma * math.sqrt(2)))
+
+
+def expected_wrong_shares(params, margin_v=EDGE_MARGIN_V):
+    shares = {}
+    for name, output_v in edge_readings(params, margin_v).items():
+        low = below(params.vl_v, output_v, params.comparator_vl)
+        high = 1 - below(params.vh_v, output_v, params.comparator_vh)
+        chance = {TOO_LOW: 1 - (1 - low) ** 2,
+                  TOO_HIGH: (1 - low) ** 2 * high ** 2,
+                  HOLD: (1 - low) ** 2 * (1 - high ** 2)}
+        shares[name] = 1 - chance[intended_decision(params, output_v)]
+    return shares
 
 
 def lock_losses_per_hour(wrong, count):

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from model import Channel, Comparator, load_params, nominal_params
-from model.records import (DWELL_S, HOLD, TOO_HIGH, TOO_LOW, dwell_decision, load_sigmas,
-                           lock_losses_per_hour, readout_yield_pct, wrong_dwell_counts)
+from model.records import (DWELL_S, HOLD, TOO_HIGH, TOO_LOW, dwell_decision,
+                           expected_wrong_shares, load_sigmas, lock_losses_per_hour,
+                           readout_yield_pct, wrong_dwell_counts)
 from model.bench import MISMATCH_FILE
 
 
@@ -62,6 +63,18 @@ def test_noise_follows_the_dwell_rule():
     assert wrong["vl_outside"] / count == pytest.approx(0.0252, abs=0.002)
     assert wrong["vh_inside"] / count == pytest.approx(0.0252, abs=0.002)
     assert wrong["vh_outside"] / count == pytest.approx(0.2921, abs=0.004)
+
+    expected = expected_wrong_shares(params)
+    assert expected["vl_inside"] == pytest.approx(0.2921, abs=1e-4)
+    assert expected["vl_outside"] == pytest.approx(0.0252, abs=1e-4)
+    assert expected["vh_inside"] == pytest.approx(0.0252, abs=1e-4)
+    assert expected["vh_outside"] == pytest.approx(0.2921, abs=1e-4)
+
+
+def test_expected_shares_without_noise():
+    params = comparators(nominal_params(), (2.0, 0.0), (-0.5, 0.0))
+    assert expected_wrong_shares(params) == {"vl_outside": 0.0, "vl_inside": 1.0,
+                                             "vh_inside": 0.0, "vh_outside": 0.0}
 
 
 def test_records_repeat_with_their_seed():

@@ -78,6 +78,9 @@ Figures
    * - ``lock_loss_per_hour``
      - wrong dwells of the worse reading inside the window, per hour of
        800 us dwells
+   * - ``expected_wrong_dwell_rate``, ``expected_lock_loss_per_hour``
+     - the same two figures from the normal distribution of the strobe
+       noise, which reach rates that no record of fixed length can show
    * - ``readout_yield_pct``
      - share of 10,000 parts, with the mismatch of ``model/mismatch.json``,
        whose worst state reads within 5 %
@@ -91,6 +94,50 @@ We leave out the ripple of the amplified amplifier offset at the strobes,
 and the comparator offset does not enter the readout yield, because a
 reading in the middle of the window does not depend on it. The gain sigma
 is known at 32 dB only, and is applied to every step.
+
+Results
+-------
+
+One run of the bench at each corner (``signoff sim``, comparator from its
+extracted layout, every other block from its schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, 1 kOhm
+     - Model, 1 kOhm
+     - agreement_pp
+     - worst_readout_error_pct (state)
+     - readout_yield_pct (worst part)
+     - Run time
+   * - tt
+     - -1.182 %
+     - -1.045 %
+     - 0.137
+     - 1.08 (load, CODE 7, 32 dB)
+     - 100 (2.60 %)
+     - 3 min 56 s
+   * - ss_cold
+     - -1.505 %
+     - -1.483 %
+     - 0.022
+     - 1.57 (load, CODE 7, 32 dB)
+     - 100 (3.09 %)
+     - 4 min 2 s
+   * - ff_hot
+     - -0.933 %
+     - -0.808 %
+     - 0.125
+     - 0.83 (load, CODE 7, 32 dB)
+     - 100 (2.36 %)
+     - 3 min 58 s
+
+No dwell decided wrongly in any record. The comparator offset at the trip
+points was 0.34 mV at most (ff_hot) and its noise 0.12 mVrms at most, so a
+reading 1 mV from an edge is more than five sigma away from it. Without the
+amplifier's delay the model read -0.25 % at tt, 0.93 points from the
+transistors, which is why the delay is part of it.
 
 Running it
 ----------

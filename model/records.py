@@ -93,11 +93,16 @@ def expected_wrong_shares(params, margin_v=EDGE_MARGIN_V):
     shares = {}
     for name, output_v in edge_readings(params, margin_v).items():
         low = below(params.vl_v, output_v, params.comparator_vl)
-        high = 1 - below(params.vh_v, output_v, params.comparator_vh)
-        chance = {TOO_LOW: 1 - (1 - low) ** 2,
-                  TOO_HIGH: (1 - low) ** 2 * high ** 2,
-                  HOLD: (1 - low) ** 2 * (1 - high ** 2)}
-        shares[name] = 1 - chance[intended_decision(params, output_v)]
+        not_high = below(params.vh_v, output_v, params.comparator_vh)
+        high = 1 - not_high
+        not_low = (1 - low) ** 2
+        either_low = low * (2 - low)
+
+        # Each share is written without a difference of near-equal terms.
+        wrong = {TOO_LOW: not_low,
+                 TOO_HIGH: either_low + not_low * not_high * (1 + high),
+                 HOLD: either_low + not_low * high ** 2}
+        shares[name] = wrong[intended_decision(params, output_v)]
     return shares
 
 

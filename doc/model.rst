@@ -136,7 +136,7 @@ extracted layout, every other block from its schematic) gave:
 No dwell decided wrongly in any record. The comparator offset at the trip
 points was 0.34 mV at most (ff_hot) and its noise 0.12 mVrms at most, so a
 reading 1 mV from an edge is more than five sigma away from it. Without the
-amplifier's delay the model read -0.25 % at tt, 0.93 points from the
+amplifier's delay the model reads -0.28 % at tt, 0.90 points from the
 transistors, which is why the delay is part of it.
 
 Running it

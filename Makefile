@@ -1,7 +1,7 @@
 PYTHON ?= python3
 ROOT := $(CURDIR)
 
-.PHONY: all logic layout layout-plot test logic-test channel crossings crossings-channel flow clean venv datasheet-plots
+.PHONY: all logic layout layout-plot test logic-test model-test channel crossings crossings-channel flow clean venv datasheet-plots
 
 all: logic layout
 
@@ -38,8 +38,9 @@ flow:
 	scripts/search_flow.sh build/flow
 
 # TESTS
-# The Python environment is made here because the sign-off's logic bench runs in it.
-test: all logic-test venv
+# The Python environment is made here because the model's tests and the
+# sign-off's model and logic benches run in it.
+test: all logic-test model-test
 
 # PYTHON ENVIRONMENT
 VENV := build/venv
@@ -50,6 +51,9 @@ $(VENV)/bin/python: requirements.txt
 	touch $@
 
 venv: $(VENV)/bin/python
+
+model-test: $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q tests/model
 
 # DATASHEET CURVES
 # From one sign-off run folder of the models configuration, named in LABEL.

@@ -107,31 +107,31 @@ def nominal_params(vdd_v=1.8):
 
 
 # PARAMETER FILE
-def _number(data, *keys):
+def _lookup(data, keys):
     value = data
-    path = ".".join(keys)
     for key in keys:
         if not isinstance(value, dict) or key not in value:
-            raise ParamError(f"parameter {path} is missing")
+            raise ParamError(f"parameter {'.'.join(keys)} is missing")
         value = value[key]
+    return value
+
+
+def _finite(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ParamError(f"parameter {path} is not a finite number: {value!r}")
+        raise ParamError(f"parameter {name} is not a finite number: {value!r}")
     return float(value)
 
 
+def _number(data, *keys):
+    return _finite(_lookup(data, keys), ".".join(keys))
+
+
 def _numbers(data, count, *keys):
-    values = data
+    values = _lookup(data, keys)
     path = ".".join(keys)
-    for key in keys:
-        if not isinstance(values, dict) or key not in values:
-            raise ParamError(f"parameter {path} is missing")
-        values = values[key]
     if not isinstance(values, list) or len(values) != count:
         raise ParamError(f"parameter {path} must be a list of {count} numbers")
-    for index, value in enumerate(values):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ParamError(f"parameter {path}[{index}] is not a finite number: {value!r}")
-    return tuple(float(value) for value in values)
+    return tuple(_finite(value, f"{path}[{index}]") for index, value in enumerate(values))
 
 
 def params_to_dict(params):

@@ -55,13 +55,14 @@ venv: $(VENV)/bin/python
 model-test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests/model
 
-# DATASHEET CURVES
+# DATASHEET CURVES AND TABLE
 # From one sign-off run folder of the models configuration, named in LABEL.
 RUN ?= build/signoff/hiprange_sense
 LABEL ?= local sign-off run
 
 datasheet-plots: $(VENV)/bin/python
 	$(VENV)/bin/python scripts/plot_datasheet.py $(RUN) "$(LABEL)"
+	$(VENV)/bin/python scripts/characteristics_table.py $(RUN) "$(LABEL)" > doc/characteristics_table.rst
 	$(VENV)/bin/python scripts/plot_search.py $(RUN)/spec/channel_tissue/tt_rload_7071/search.dat \
 		doc/plots/search_tissue_7071.png --title "channel_tissue, tt, 7.07 kOhm, $(LABEL)"
 

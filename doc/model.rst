@@ -99,7 +99,8 @@ Results
 -------
 
 One run of the bench at each corner (``signoff sim``, comparator from its
-extracted layout, every other block from its schematic) gave:
+extracted layout, every other block from its schematic) gave the figures
+below, and the sign-off run of commit 9ca167d printed the same ones:
 
 .. list-table::
    :header-rows: 1

@@ -52,7 +52,7 @@ def values(run):
     found = {}
     with open(os.path.join(run, "spec", "values.csv")) as handle:
         for entry in csv.DictReader(handle):
-            corner = entry["where"].split()[0]
+            corner = re.split(r"[ ,]", entry["where"])[0]
             found.setdefault(entry["row"], []).append((corner, float(entry["value"]), entry["unit"]))
     return found
 

@@ -97,7 +97,8 @@ def plot_readout(run, label, path):
 
 def plot_loop(run, label, path):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    for folder in sorted(glob.glob(os.path.join(run, "spec", "pga_loop", "tt_gain_db_*"))):
+    folders = glob.glob(os.path.join(run, "spec", "pga_loop", "tt_gain_db_*"))
+    for folder in sorted(folders, key=lambda name: float(name.rsplit("_", 1)[1])):
         data = np.loadtxt(os.path.join(folder, "loop.dat"))
         step = folder.rsplit("_", 1)[1]
         gain_axis.semilogx(data[:, 0], data[:, 1], linewidth=0.8, label=f"{float(step):.0f} dB")

@@ -35,10 +35,11 @@ co-simulated in ngspice through `d_cosim` and Icarus.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-081d149 (2026-12-23), that is `signoff run` on `signoff/comparator.toml`
+9ca167d (2026-12-23), that is `signoff run` on `signoff/comparator.toml`
 and `signoff/hiprange_sense.toml` over the corners tt, ss_cold (ss, 1.62 V,
 -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
-resistors and capacitors). The comparator is simulated from its extracted
+resistors and capacitors). Both configurations end in `SIGNOFF PASS`, and
+`signoff/pending` is empty. The comparator is simulated from its extracted
 layout in every bench that holds it. Every other block is its schematic,
 with junction areas and estimated wire loads, and the search logic is
 co-simulated. Each channel run starts from reset and ends 5.6 chopping
@@ -60,18 +61,25 @@ bench 1e-4.
 Limits: settling within 48 cycles, readout error within 5 % (stretch 2 %,
 met at every load and corner), power at most 600 uW at tt excluding the load
 current. With mismatch added, the readout budget in the datasheet comes to
-2.8 %.
+2.79 %.
 
 | Row | Limit | Worst figure (where) | Netlist | Status |
 | --- | --- | --- | --- | --- |
 | pga_noise | at most 40 nV/rtHz | 29.3 nV/rtHz (ss_cold, 85 C) | schematic | met (stretch 25 missed) |
 | pga_phase_margin | at least 55 deg | 61.5 deg (ff_hot, 0 dB) | schematic | met |
 | cm_phase_margin | at least 55 deg | 67.0 deg (ss_cold, 0 dB, CODE 0, load mode) | schematic | met |
-| cm_startup | at most 400 us | 12.4 us (ff_hot, from VDD) | schematic | met |
+| cm_startup | at most 400 us | 12.5 us (ff_hot, from VDD) | schematic | met |
 | comparator_offset | sigma at most 1.5 mV | 0.73 mV (tt, 30 samples) | extracted layout | met |
 | comparator_noise | at most 0.4 mVrms | 0.085 mVrms (ff_hot, estimate from .noise) | extracted layout | met |
+| model_agreement | at most 1 pp | 0.137 pp (tt; 0.022 ss_cold, 0.125 ff_hot) | model against schematic, comparator extracted | met |
+| logic_bench | 0 failures | 0 (7 tests, 75 cases, 302 checks) | cocotb around the model | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
-| model_agreement, logic_bench, flow rows | | | | not built, pending |
+| flow_violations | 0 | 0 (routing, antenna, KLayout DRC, slew, capacitance, fanout) | stock OpenROAD flow, sky130hd | met |
+| flow_setup_slack | at least 0 | 4,997.6 ns (slow corner, 5 % derate) | routed | met |
+| flow_hold_slack | at least 0 | 0.14 ns (fast corner, 5 % derate) | routed | met |
+
+In the OpenROAD flow the search logic is 197 cells, 1,932 um2 of cells on
+a die of 74.8 um by 74.8 um.
 
 The comparator's own configuration (`signoff/comparator.toml`, kind analog)
 passes: zero DRC errors in Magic and KLayout, an LVS match of 55 devices and
@@ -93,21 +101,26 @@ Rows of the project's own configuration, kept from the design reviews:
 | offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 1.12 % (ss_cold) | met |
 | open_over, open_lock | OVER set, LOCK low | OVER 1, LOCK 0 at every corner | met |
 | reset_current | at most 0.05 uA | 0.0002 uA (ff_hot) | met |
+| model_readout (worst of 8 codes, 5 gains, both modes, model) | at most 5 % | 1.57 % (ss_cold, load mode, CODE 7, 32 dB) | met |
 
-The planted circuit fault (the demodulator's phases swapped) fails
-channel_typical, as it must. The verdict of the models configuration is
-`SIGNOFF OPEN`: the only failing items are the rows of the model, the logic
-bench and the flow, which are not built yet and are on the pending list.
+The model's long records found no wrong dwell and no loss of LOCK at any
+corner, and of its 10,000 fixed-seed parts a corner every one read within
+5 %, the worst at 3.09 % (ss_cold); `doc/model.rst` gives them.
 
-That `.ci/run` took 27.6 minutes on 8 cores with nothing else running:
-2.2 minutes for the comparator's configuration, 19.5 minutes for the rows
-of the models configuration and 6.8 minutes for its planted fault, whose
-channel never locks and so runs all 52 cycles. A channel run takes 1 to 5
-minutes on one core.
+The planted faults are all caught: the demodulator's phases swapped fails
+open_over, a DAC bit cell with one unit too few fails model_readout, a
+search that locks on a reading above the window fails logic_bench, and the
+comparator's layout fault fails LVS in the analog configuration.
+
+That `.ci/run` took 19.5 minutes on 8 cores with nothing else running. By
+the times its checks print, the comparator's configuration took about
+1.2 minutes, the rows of the models configuration 12.1 minutes and its
+three planted faults 5.9 minutes. A channel run takes 1 to 5 minutes on one
+core.
 
 The corner crossings that the sign-off corners leave out are recorded in
 `doc/crossings.rst`. The complete table of rows is printed by `.ci/run`, and
-every part not built yet is listed in `signoff/pending` with its reason.
+`signoff/pending` lists every figure not met; it is empty at this commit.
 
 ## Using it
 
@@ -116,7 +129,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | Command | What it does |
 | --- | --- |
 | `make channel` | Runs the whole channel at the typical corner, tissue mode, 7.07 kOhm, prints the settle cycles, readout error and power, and saves the search as `build/channel_search.png`. |
-| `make test` | Builds the logic and draws the comparator's layout in Magic (`build/layout`), then runs the project's tests: the reset test and the directed test of the search logic in Icarus, and a short co-simulation in ngspice. |
+| `make test` | Builds the logic and draws the comparator's layout in Magic (`build/layout`), installs the Python packages of `requirements.txt` into `build/venv`, then runs the project's tests: the reset test and the directed test of the search logic in Icarus, a short co-simulation in ngspice, and the model's tests (pytest, `tests/model`). |
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on
 every configuration in `signoff/`, and prints `signoff/pending`.
@@ -125,7 +138,10 @@ Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and process ranges that the sign-off
 corners leave out and writes `doc/crossings_table.rst`, and
 `make crossings-channel CROSSING=NAME` runs the channel at its lowest loads
-at one of them. `make layout-plot` renews the layout picture.
+at one of them. `make layout-plot` renews the layout picture, `make flow`
+runs the search logic through the stock OpenROAD flow into `build/flow`, and
+`make datasheet-plots RUN=FOLDER LABEL=NAME` draws the datasheet's curves from
+one sign-off run folder of the models configuration.
 
 ## Sign-off
 
@@ -133,14 +149,14 @@ The project needs `signoff`, the sign-off command of this flow. It runs the
 benches at the typical, slow and fast corners, holds each figure to the
 specification's limits, and checks the planted faults. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failing item is on the pending list, which is the state of the
-channel until its model, the logic bench and the flow are built.
+every failing item is on the pending list.
 
 Tools used: ngspice 45 with `d_cosim`, Icarus Verilog, Magic, Netgen and
-KLayout (the last two through `signoff`), GNU make, Python 3 with numpy and
-matplotlib from PyPI for the plot (installed by `make channel` into
-`build/venv`), KLayout's Python module for the layout picture, and the
-SKY130 kit under `$PDK_ROOT`.
+KLayout (the last two through `signoff`), OpenROAD and Yosys with the
+OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), GNU make,
+Python 3 with cocotb, pytest, numpy and matplotlib from PyPI (installed by
+`make test` into `build/venv`), KLayout's Python module for the layout
+picture, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -148,10 +164,12 @@ SKY130 kit under `$PDK_ROOT`.
 | --- | --- |
 | `spice/` | one subcircuit a file: bias, current_dac, h_bridge, cm_amp, pga_ota, pga, demodulator, references, comparator, and the analog top `channel` |
 | `rtl/` | the search logic and its co-simulation wrapper |
+| `model/` | the channel model, its command bench and the mismatch sigmas it draws parts from |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the search logic |
 | `layout/` | the comparator's Magic script, which places the kit's devices and writes its own routing |
 | `benches/` | ngspice decks named as the rows name them |
-| `tests/` | logic tests, test inputs (`cases/`) and planted faults (`faults/`) |
+| `tests/` | logic tests, the cocotb bench of the search logic (`search_bench/`), the model's tests (`model/`), test inputs (`cases/`) and planted faults (`faults/`) |
 | `signoff/` | the sign-off configurations (the channel's, kind models, and the comparator's, kind analog), the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, outside CI |
-| `scripts/` | the search plot, the layout picture and the crossings table |
-| `doc/` | datasheet, design review, design failures and plots |
+| `scripts/` | the flow script, the search plot, the datasheet's curves, the layout picture, the crossings table and the device area sum |
+| `doc/` | datasheet, model, design review, design failures, crossings and plots |

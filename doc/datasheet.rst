@@ -195,7 +195,7 @@ takes 4 to 24 cycles (table below).
 .. image:: plots/search_tissue_7071.png
 
 One search from reset at 7.07 kOhm in tissue mode, tt, from the sign-off run of commit 9ca167d
-(``channel_tissue``, transistors with the search logic co-simulated). The
+(``channel_tissue``, schematic with the comparator extracted and the search logic co-simulated). The
 gain steps to 16 dB at CODE 0 and LOCK rises after the confirming dwell.
 The run ends 5.6 cycles after LOCK.
 

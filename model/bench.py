@@ -10,7 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import decks, records
-from .channel import CODES, MODES, Channel, Comparator, ParamError, Params, load_params, save_params
+from .channel import (CODES, MODES, VH_SHARE, VL_SHARE, Channel, Comparator, ParamError, Params,
+                      load_params, save_params)
 
 AGREEMENT_STATE = {"load_ohm": 1000.0, "mode": 0, "code": 0, "step": 4}
 RECORD_DWELLS = 2_000_000
@@ -80,7 +81,7 @@ def run_deck(setup, name, deck):
 
 
 def simulate(setup):
-    amplitude = (0.05 + 0.2) / 2 * setup.vdd
+    amplitude = (VL_SHARE + VH_SHARE) / 2 * setup.vdd
     agreement = AGREEMENT_STATE
     figures = {}
     for name, deck in (

@@ -9,6 +9,11 @@ MODES = ("tissue", "load")
 CODES = range(8)
 GAIN_STEPS = range(5)
 
+# WINDOW
+# The comparator thresholds as shares of VDD, set by the reference string.
+VL_SHARE = 0.05
+VH_SHARE = 0.2
+
 
 class ParamError(ValueError):
     """A parameter file that is missing, garbled or incomplete."""
@@ -85,11 +90,11 @@ class Params:
 
     @property
     def vl_v(self):
-        return self.vdd_v / 20
+        return VL_SHARE * self.vdd_v
 
     @property
     def vh_v(self):
-        return self.vdd_v / 5
+        return VH_SHARE * self.vdd_v
 
 
 def nominal_params(vdd_v=1.8):

@@ -2,7 +2,7 @@
 
 import math
 
-from .channel import CHOP_PERIOD_S, CODES, GAIN_STEPS, MODES, nominal_current_a
+from .channel import CHOP_PERIOD_S, CODES, GAIN_STEPS, MODES, VH_SHARE, VL_SHARE, nominal_current_a
 
 HALF_PERIOD_S = CHOP_PERIOD_S / 2
 LOGIC_OHM = 4e3                 # standard-cell output driving a channel pin
@@ -247,7 +247,7 @@ def trip_measure(name, out, threshold):
 
 def comparator_trip_deck(setup):
     lines = opening("comparator trip points", setup)
-    lines += [".param vl={0.05*vdd} vh={0.2*vdd}", *supply(),
+    lines += [f".param vl={{{VL_SHARE:g}*vdd}} vh={{{VH_SHARE:g}*vdd}}", *supply(),
               "Xbias vdd 0 iref vdd vdd vdd ib_high ib_low 0 bias",
               "Xref vdd 0 vmid vhp vhn vlp vln references",
               "Cvmid vmid 0 0.5p"]
@@ -261,8 +261,8 @@ def comparator_trip_deck(setup):
             "tran 10n 530u 0 250n",
             "let supply_v = v(vdd)[0]",
             "let half = supply_v/2",
-            f"let vl = {0.05:g}*supply_v",
-            f"let vh = {0.2:g}*supply_v",
+            f"let vl = {VL_SHARE:g}*supply_v",
+            f"let vh = {VH_SHARE:g}*supply_v",
             *trip_measure("vl", "out_low", "vl"),
             *trip_measure("vh", "out_high", "vh")]
     return text(lines + control(body))

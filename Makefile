@@ -25,13 +25,19 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+LAYOUT_CELLS := comparator
+
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep "comparator size" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	for cell in $(LAYOUT_CELLS); do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		grep "$$cell size" build/layout/$$cell.log || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 
 layout-plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png
+	for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) scripts/plot_layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 # FLOW
 flow:

@@ -1,0 +1,249 @@
+# CELL
+# Each cell is drawn in a folder of its own under build/layout, because the
+# kit's generators name their subcells per session and two cells' subcells
+# could share a name. The GDS and LEF go to build/layout.
+proc start_cell {name} {
+    file mkdir build/layout/$name
+    cd build/layout/$name
+    foreach old [glob -nocomplain *.mag *.ext] {
+        file delete $old
+    }
+    file delete -force ../$name.gds ../$name.lef
+    drc off
+    tech unlock *
+    load $name -quiet
+}
+
+proc finish_cell {name} {
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    puts [format "$name size: %.2f x %.2f um" [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
+    cellname delete (UNNAMED)
+    writeall force
+    gds write ../$name.gds
+    lef write ../$name.lef -hide
+    quit -noprompt
+}
+
+# UNITS AND VIAS
+proc q {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [q $x0] [q $y0] [q $x1] [q $y1]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    box [q [expr {$x - 0.14}]] [q [expr {$y - 0.14}]] [q [expr {$x + 0.14}]] [q [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box [q [expr {$x - 0.16}]] [q [expr {$y - 0.16}]] [q [expr {$x + 0.16}]] [q [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+# Metal 1 to local interconnect, on a vertical metal 1 stub.
+proc mcon {x y} {
+    rect li [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    box [q [expr {$x - 0.085}]] [q [expr {$y - 0.085}]] [q [expr {$x + 0.085}]] [q [expr {$y + 0.085}]]
+    sky130::mcon_draw vert
+}
+
+# Substrate (p) or well (n) tap row, drawn as the kit's guard rings are.
+proc tap_row {kind x0 x1 y} {
+    rect li $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect ${kind}sc [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect ${kind}sd $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+}
+
+# CHANNELS
+# Horizontal metal 2 tracks at a 0.7 um pitch, counted away from their row. An
+# entry "a|b" is one track shared by two nets on opposite sides of an axis.
+set track_pitch 0.7
+
+proc channel {name y direction nets} {
+    global channels
+    set channels($name) [list $y $direction $nets]
+}
+
+proc track_y {name net} {
+    global channels track_pitch
+    lassign $channels($name) y direction nets
+    set index 0
+    foreach entry $nets {
+        if {$net in [split $entry |]} {
+            break
+        }
+        incr index
+    }
+    if {$index == [llength $nets]} {
+        error "net $net has no track in channel $name"
+    }
+    return [expr {$y + $direction * $index * $track_pitch}]
+}
+
+proc channel_edge {name} {
+    global channels track_pitch
+    lassign $channels($name) y direction nets
+    return [expr {$y + $direction * ([llength $nets] - 1) * $track_pitch}]
+}
+
+# A vertical metal 1 stub from a device terminal to its track. It ends on the
+# terminal side at y, so that a gate stub stays clear of the drain and source.
+proc stub {name net x y} {
+    global pins
+    set track [track_y $name $net]
+    if {$track < $y} {
+        rect m1 [expr {$x - 0.115}] [expr {$track - 0.16}] [expr {$x + 0.115}] $y
+    } else {
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$track + 0.16}]
+    }
+    via1 $x $track
+    lappend pins($name,$net) $x
+}
+
+# TRANSISTORS
+# One finger each, gate contact on top. x is the gate centre and y the bottom
+# of the diffusion. The generator centres its cell on the device, so the
+# placement is checked against the instance's bounding box.
+proc transistor {name type w l x y} {
+    set pmos [string match pfet* $type]
+    set half [expr {$l / 2.0 + ($pmos ? 0.47 : 0.29)}]
+    set below [expr {$pmos ? 0.31 : 0.13}]
+    set x0 [expr {$x - $half}]
+    set y0 [expr {$y - $below}]
+    box [q $x0] [q $y0] [q $x0] [q $y0]
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 0 topc 1 botc 0
+    select cell $name
+    set placed [lmap value [box values] {expr {$value / 200.0}}]
+    select clear
+    if {abs([lindex $placed 0] - $x0) > 0.003 || abs([lindex $placed 2] - $x0 - 2 * $half) > 0.003} {
+        error "$name placed at $placed, expected left edge $x0"
+    }
+    set side [expr {$l / 2.0 + 0.145}]
+    set pad [expr {$y + $w + ($pmos ? 0.32 : 0.275)}]
+    return [list [expr {$x - $side}] $pad [expr {$x + $side}]]
+}
+
+# DEVICE ROWS
+# A row of transistors, each entry {name type w l left gate right x} with x
+# the gate centre. A net named "dummy" ties the whole device to the row's tap
+# net. Returns the row's left and right diffusion edges.
+proc device_row {y devices below above tap_net {top_tap ""}} {
+    set tap_y [expr {$y - 0.8}]
+    set edges {}
+    foreach device $devices {
+        lassign $device name type w l left gate right x
+        set half [expr {$l / 2.0 + 0.29}]
+        lappend edges [expr {$x - $half}] [expr {$x + $half}]
+        lassign [transistor $name $type $w $l $x $y] x_left pad x_right
+        if {$gate eq "dummy"} {
+            rect m1 [expr {$x_left - 0.115}] [expr {$y + $w - 0.5}] [expr {$x_right + 0.115}] [expr {$pad + 0.115}]
+            stub $below $tap_net $x_left [expr {$y + 0.1}]
+            mcon $x_left $tap_y
+            if {$top_tap ne ""} {
+                rect m1 [expr {$x_right - 0.115}] $pad [expr {$x_right + 0.115}] [expr {$top_tap + 0.2}]
+                mcon $x_right $top_tap
+            }
+        } else {
+            foreach {net x_net} [list $left $x_left $right $x_right] {
+                stub $below $net $x_net [expr {$y + 0.1}]
+                if {$net eq $tap_net} {
+                    mcon $x_net $tap_y
+                }
+            }
+            stub $above $gate $x $pad
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$edges] [tcl::mathfunc::max {*}$edges]]
+}
+
+# Left to right from the left diffusion edge x; returns the placed devices
+# and the right edge.
+proc lay_out {x gap devices} {
+    set placed {}
+    foreach device $devices {
+        set half [expr {[lindex $device 3] / 2.0 + 0.29}]
+        lappend placed [concat $device [expr {$x + $half}]]
+        set x [expr {$x + 2 * $half + $gap}]
+    }
+    return [list $placed [expr {$x - $gap}]]
+}
+
+# Pairs outwards from the axis, the first pair's inner edges start from the
+# axis; returns the placed devices and the outer offset.
+proc mirror_pairs {axis start gap pairs} {
+    set placed {}
+    set offset $start
+    foreach pair $pairs {
+        lassign $pair left right
+        set half [expr {[lindex $right 3] / 2.0 + 0.29}]
+        set offset [expr {$offset + $half}]
+        lappend placed [concat $left [expr {$axis - $offset}]] [concat $right [expr {$axis + $offset}]]
+        set offset [expr {$offset + $half + $gap}]
+    }
+    return [list $placed [expr {$offset - $gap}]]
+}
+
+# SPINES
+# Nets that leave a channel go on a vertical metal 3 spine at spine_x(net).
+proc spines {nets x pitch} {
+    global spine_x
+    foreach net $nets {
+        set spine_x($net) $x
+        set x [expr {$x + $pitch}]
+    }
+    return $x
+}
+
+# Draws every channel's metal 2 tracks from the stubs collected in pins, and
+# the metal 3 spines that join them.
+proc route_tracks {} {
+    global pins spine_x spine_y label_y
+    foreach key [lsort [array names pins]] {
+        lassign [split $key ,] name net
+        set y [track_y $name $net]
+        set xs $pins($key)
+        if {[info exists spine_x($net)]} {
+            lappend xs $spine_x($net)
+            via2 $spine_x($net) $y
+            lappend spine_y($net) $y
+        } elseif {[incr local($net)] > 1} {
+            error "net $net leaves its channel but has no spine"
+        }
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.15}]
+    }
+    foreach net [lsort [array names spine_x]] {
+        if {![info exists spine_y($net)]} {
+            error "spine $net has no track"
+        }
+        set x $spine_x($net)
+        set low [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.3}]
+        set high [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.3}]
+        rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+        set label_y($net) [expr {($low + $high) / 2.0}]
+    }
+}
+
+# PORTS
+# Labelled on their spines, numbered in the schematic's order.
+proc label_ports {nets} {
+    global spine_x label_y
+    set index 0
+    foreach net $nets {
+        incr index
+        set x $spine_x($net)
+        box [q [expr {$x - 0.2}]] [q [expr {$label_y($net) - 0.2}]] [q [expr {$x + 0.2}]] [q [expr {$label_y($net) + 0.2}]]
+        label $net c m3
+        port make $index
+    }
+}

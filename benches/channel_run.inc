@@ -1,6 +1,7 @@
 * WHOLE-CHANNEL RUN
 * The including deck sets vdd, mode, rload, the reset release trst, the
-* longest run tstop, and vos.
+* longest run tstop, vos, precharge (1 holds the filter at full scale until
+* reset is released) and hold_dwells (dwells that the run goes on after LOCK).
 
 * SUPPLY AND REFERENCE
 Vsupply vdd_src 0 {vdd}
@@ -24,11 +25,11 @@ Cmode mode 0 50f
 .model to_volt dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 Abridge_in [lo hi mode rstn clk] [lo_d hi_d mode_d rstn_d clk_d] to_bit
 Alogic [lo_d hi_d mode_d rstn_d clk_d]
-+ [under_d over_d lock_d gain2_d gain1_d gain0_d g4_d g3_d g2_d g1_d g0_d
++ [dac_mode_d under_d over_d lock_d gain2_d gain1_d gain0_d g4_d g3_d g2_d g1_d g0_d
 +  c2_d c1_d c0_d byp_d stb_d ph_d] logic
-Abridge_out [under_d over_d lock_d gain2_d gain1_d gain0_d g4_d g3_d g2_d g1_d g0_d
+Abridge_out [dac_mode_d under_d over_d lock_d gain2_d gain1_d gain0_d g4_d g3_d g2_d g1_d g0_d
 +  c2_d c1_d c0_d byp_d stb_d ph_d]
-+ [under over lock gain2 gain1 gain0 g4_cell g3_cell g2_cell g1_cell g0_cell
++ [dac_mode_cell under over lock gain2 gain1 gain0 g4_cell g3_cell g2_cell g1_cell g0_cell
 +  c2_cell c1_cell c0_cell byp_cell stb_cell ph_cell] to_volt
 
 * LOGIC DRIVERS
@@ -46,11 +47,23 @@ Rc0 c0_cell c0 4k
 Rbyp byp_cell byp 4k
 Rstb stb_cell stb 4k
 Rph ph_cell ph 4k
+Rdac_mode dac_mode_cell dac_mode 4k
 
 * CHANNEL
-Xdut vdd 0 iref mode elp eln outp outn ph byp stb c0 c1 c2 g0 g1 g2 g3 g4 hi lo channel
+* The MODE pin reaches the current DAC only through the logic's dac_mode.
+Xdut vdd 0 iref dac_mode elp eln outp outn ph byp stb c0 c1 c2 g0 g1 g2 g3 g4 hi lo channel
 Coutp outp 0 2p
 Coutn outn 0 2p
+
+* FILTER PRECHARGE
+* With precharge=1, OUTP is held at VDD and OUTN at ground through 100 Ohm
+* until reset is released, the largest differential output, from which the
+* filter then falls freely. With precharge=0 both sources carry no current.
+* ngspice's .if stopped with a fatal error on this deck, so precharge scales
+* the hold instead.
+Vprecharge precharge_on 0 pwl 0 {precharge} {trst} {precharge} {trst + 100n} 0
+Bprecharge_p outp 0 I = 10m*v(precharge_on)*(v(outp) - {vdd})
+Bprecharge_n outn 0 I = 10m*v(precharge_on)*v(outn)
 
 * SKIN
 * vos in series with the skin adds a DC differential voltage at the amplifier
@@ -80,6 +93,8 @@ Rdc_b ref_b 0 1g
 .csparam mode_v={mode}
 .csparam tstop={tstop}
 .csparam trst={trst}
+.csparam hold_dwells={hold_dwells}
+.csparam trun={tstop + hold_dwells*800u}
 
 .control
 set num_threads=1
@@ -94,18 +109,23 @@ let half = vdd_v/2
 option reltol=1e-3
 
 * END OF THE RUN
-* The run pauses when LOCK rises and ends 5.6 chopping cycles later, so the
-* readout window below, the last four whole cycles, starts at the second PH
-* rise after LOCK. Over the 1 kOhm tissue run at tt that window read
+* The run pauses when LOCK rises and ends 5.6 chopping cycles and
+* hold_dwells dwells later. The readout window below is the four whole
+* cycles from the second PH rise after LOCK, which without a hold are the
+* last four of the run. Over the 1 kOhm tissue run at tt that window read
 * 0.002 % from the one that ended at cycle 52. A run that never locks
 * lasts tstop.
 stop when v(lock) > $&half
-tran 0.5u $&tstop 0 10u
+if hold_dwells gt 0
+  stop when time > $&tstop
+end
+tran 0.5u $&trun 0 10u
 let t_paused = time[length(time) - 1]
-if t_paused lt tstop - 1u
+let lock_paused = t_paused lt tstop - 1u
+if lock_paused
   delete all
-  let t_last = t_paused + 1.12m
-  if t_last lt tstop
+  let t_last = t_paused + 1.12m + hold_dwells*800u
+  if t_last lt trun
     stop when time > $&t_last
   end
   resume
@@ -137,12 +157,29 @@ echo "lock = $&locked"
 echo "over = $&over_flag"
 echo "under = $&under_flag"
 
+* LOCK RISES AND FALLS
+* LOCK is low at the operating point, so every fall follows a rise.
+let lock_high = v(lock) gt half
+let samples = length(lock_high)
+let lock_step = lock_high[1,samples - 1] - lock_high[0,samples - 2]
+let lock_rises = floor(mean(lock_step gt 0)*length(lock_step) + 0.5)
+let lock_falls = floor(mean(lock_step lt 0)*length(lock_step) + 0.5)
+let over_seen = vecmax(v(over)) gt half
+echo "lock_rises = $&lock_rises"
+echo "lock_falls = $&lock_falls"
+echo "over_seen = $&over_seen"
+
 * READOUT WINDOW
-* The last four whole chopping cycles, between PH rising edges, so the
-* amplifier offset ripple averages out.
-meas tran t_end when v(ph)=half rise=last
-let window_td = t_end - 900u
-meas tran t_start when v(ph)=half rise=1 td=window_td
+* Four whole chopping cycles, between PH rising edges, so the amplifier
+* offset ripple averages out. A run that never locks reads its last four.
+if lock_paused
+  meas tran t_start when v(ph)=half rise=2 td=t_paused
+  meas tran t_end when v(ph)=half rise=6 td=t_paused
+else
+  meas tran t_end when v(ph)=half rise=last
+  let window_td = t_end - 900u
+  meas tran t_start when v(ph)=half rise=1 td=window_td
+end
 let span = t_end - t_start
 let chop_sign = 2*(v(ph) gt half) - 1
 let out_diff = v(outp) - v(outn)

@@ -76,24 +76,71 @@ Figures
        calls for against the nominal VL and VH, worst of four readings 1 mV
        inside and outside each edge, over 2,000,000 dwells each
    * - ``lock_loss_per_hour``
-     - wrong dwells of the worse reading inside the window, per hour of
-       800 us dwells
+     - falls of LOCK per hour of 800 us dwells at the worse reading inside
+       the window. LOCK falls on the second of two wrong dwells in a row, so
+       a share p of wrong dwells gives p^2 / (1 + p) falls a dwell. There is
+       no planned fall to leave out.
    * - ``expected_wrong_dwell_rate``, ``expected_lock_loss_per_hour``
      - the same two figures from the normal distribution of the strobe
        noise, which reach rates that no record of fixed length can show
    * - ``readout_yield_pct``
-     - share of 10,000 parts, with the mismatch of ``model/mismatch.json``,
-       whose worst state reads within 5 %
+     - share of 10,000 parts, drawn from the mismatch samples of the same
+       run, whose worst state reads within 5 %
+   * - ``current_sigma_pct_tissue``, ``current_sigma_pct_load``
+     - sigma of the CODE 0 source current over the samples, against its
+       mean
+   * - ``gain_sigma_pct_0`` to ``gain_sigma_pct_4``
+     - sigma of the amplifier gain at each step over the samples
+   * - ``cell_sigma_pct_MODE_CELL``
+     - sigma of each DAC bit cell's current against its nominal
+   * - ``offset_sigma_vl_mv``, ``offset_sigma_vh_mv``
+     - sigma of each comparator's preamplifier offset over the samples
+   * - ``worst_ripple_pct``
+     - largest ripple of the amplified offset over the samples, half its
+       peak-to-peak against a reading at VL, at 32 dB
 
 A dwell decides from the first and the last strobe of its last cycle, as
 the search logic does: too low when either is below VL, too high when both
-are above VH. Every strobe gets its own noise draw. The planned LOCK drop
-of the code 0 retry (every 32nd hold above CODE 0) is not counted as a loss.
+are above VH. Every strobe gets its own noise draw.
 
 We leave out the ripple of the amplified amplifier offset at the strobes,
 and the comparator offset does not enter the readout yield, because a
-reading in the middle of the window does not depend on it. The gain sigma
-is known at 32 dB only, and is applied to every step.
+reading in the middle of the window does not depend on it.
+
+Mismatch samples
+----------------
+
+The same command runs 30 fixed-seed mismatch samples at its corner before
+the model reads them (``model/mismatch.py``). A sample is the corner's
+header with the kit's mismatch switch on and the seed of the sample, as a
+mismatch sample of the sign-off is, and it runs three decks:
+
+- ``pga``: the amplifier's gain at every step and its output offset at
+  32 dB with the inputs shorted.
+- ``dac``: the bias block and the DAC alone, the source held 10 mV above
+  mid-supply, reading the source current at CODE 0, 1, 2 and 4 in both
+  modes. The base cell is the CODE 0 current and bit k's cell is the
+  current at CODE 2^k less it.
+- ``offset``: each comparator's preamplifier at the operating point, with
+  its input at the threshold and 1 mV above it. The offset is the output at
+  the threshold over the gain, which leaves out the latch's offset divided
+  by that gain.
+
+The samples go to ``model_samples.json`` in the run folder, and the model
+reads them back. A part draws the five gains and the eight cell currents
+from normal distributions with the samples' covariance, so the share of
+the bias chain that every cell carries moves them together while each cell
+keeps its own spread, and each comparator's offset from its own sigma:
+
+    gain(step) = gain_corner(step) (1 + g_step)
+
+    I(mode, code) = I_corner(mode, code) + sum of d_cell over the cells
+    that the code enables
+
+The ripple is that of the output offset Vo chopped by the demodulator into
+a square of +-Vo, which the filter of time constant tau leaves as
++-Vo tanh(T / (4 tau)) about the mean. Against a reading at VL it is the
+largest share that any held reading carries.
 
 Results
 -------
@@ -144,5 +191,6 @@ Running it
 ----------
 
 ``build/venv/bin/python -m pytest tests/model`` runs the model's tests, and
-``build/venv/bin/python -m model.bench --params FILE`` prints the model's
-figures for a parameter file without simulating.
+``build/venv/bin/python -m model.bench --params FILE --samples FILE`` prints
+the model's figures for a parameter file and a sample file without
+simulating.

@@ -6,10 +6,12 @@ import re
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import decks, records
+import numpy as np
+
+from . import decks, mismatch, records
 from .channel import (CODES, MODES, VH_SHARE, VL_SHARE, Channel, Comparator, ParamError, Params,
                       load_params, save_params)
 
@@ -17,7 +19,6 @@ AGREEMENT_STATE = {"load_ohm": 1000.0, "mode": 0, "code": 0, "step": 4}
 RECORD_DWELLS = 2_000_000
 YIELD_PARTS = 10_000
 READOUT_LIMIT_PCT = 5.0
-MISMATCH_FILE = Path(__file__).with_name("mismatch.json")
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 
@@ -99,6 +100,35 @@ def simulate(setup):
     return figures
 
 
+# MISMATCH SAMPLES
+# Each sample runs the amplifier, the bias block with the DAC, and the
+# comparators' preamplifiers under the kit's mismatch with its own seed.
+def simulate_samples(setup, count=mismatch.SAMPLES):
+    folder = setup.folder / "samples"
+    folder.mkdir(exist_ok=True)
+    header_text = Path(setup.header).read_text()
+    gains, currents, offsets, output_offsets = [], [], [], []
+    for seed in range(1, count + 1):
+        header = folder / f"header_{seed}.spice"
+        header.write_text(mismatch.sample_header(header_text, seed))
+        sample = replace(setup, header=str(header), folder=folder)
+        figures = {}
+        for name, deck in (("pga", decks.pga_deck(sample, delay=False, offset=True)),
+                           ("dac", decks.dac_cell_deck(sample, mismatch.CELL_CODES)),
+                           ("offset", decks.offset_deck(sample))):
+            figures.update(run_deck(sample, f"{name}_{seed}", deck))
+        try:
+            gains.append([figures[f"pga_gain_{step}"] for step in range(mismatch.GAIN_STEPS)])
+            currents.append([[figures[f"cell_{name}_{code}_ua"] for code in mismatch.CELL_CODES]
+                             for name in MODES])
+            offsets.append([figures["offset_vl_mv"], figures["offset_vh_mv"]])
+            output_offsets.append(figures["pga_output_offset_mv"])
+        except KeyError as error:
+            raise SimulationError(f"sample {seed} printed no figure {error}") from None
+    return mismatch.Samples(setup.corner, np.array(gains), np.array(currents), np.array(offsets),
+                            np.array(output_offsets))
+
+
 # PARAMETERS FROM THE BLOCKS
 # The injector is read at 100 Ohm and at the compliance extreme. A straight
 # line through both gives the current at 0 V and its slope against the skin
@@ -131,7 +161,7 @@ def params_from_figures(figures, setup):
 
 
 # MODEL FIGURES
-def model_figures(params, seed, transistor_error_pct=None):
+def model_figures(params, spread, seed, transistor_error_pct=None):
     channel = Channel(params)
     state = AGREEMENT_STATE
     figures = {"model_readout_error_pct": channel.readout_error_pct(
@@ -151,9 +181,23 @@ def model_figures(params, seed, transistor_error_pct=None):
     figures["expected_wrong_dwell_rate"] = max(expected.values())
     figures["expected_lock_loss_per_hour"] = records.lock_losses_per_hour(expected, 1)
 
-    sigmas = records.load_sigmas(MISMATCH_FILE)
-    share, worst_part = records.readout_yield_pct(params, sigmas, YIELD_PARTS, seed, READOUT_LIMIT_PCT)
+    share, worst_part = mismatch.readout_yield_pct(params, spread, YIELD_PARTS, seed, READOUT_LIMIT_PCT)
     figures.update(readout_yield_pct=share, worst_part_readout_error_pct=worst_part)
+    return figures
+
+
+def sample_figures(samples, params):
+    figures = {f"current_sigma_pct_{name}": samples.base_sigma_pct(mode) for mode, name in enumerate(MODES)}
+    figures.update({f"gain_sigma_pct_{step}": samples.gain_sigma_pct(step)
+                    for step in range(mismatch.GAIN_STEPS)})
+    low, high = samples.offset_sigma_mv()
+    figures.update(offset_sigma_vl_mv=low, offset_sigma_vh_mv=high)
+    spread = mismatch.spread_of(samples)
+    figures.update({f"cell_sigma_pct_{mode}_{cell}": value
+                    for (mode, cell), value in mismatch.cell_sigma_pct(spread).items()})
+    figures["worst_ripple_pct"] = max(mismatch.offset_ripple_pct(1e-3 * offset, 1e-6 * params.demodulator_tau_us,
+                                                                 params.vl_v)
+                                      for offset in samples.output_offset_mv)
     return figures
 
 
@@ -165,12 +209,16 @@ def print_figures(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", help="read this parameter file and simulate nothing")
+    parser.add_argument("--samples", help="with --params, the mismatch sample file")
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.params:
-            print_figures(model_figures(load_params(arguments.params), arguments.seed))
+            if not arguments.samples:
+                raise ParamError("--params needs --samples")
+            spread = mismatch.spread_of(mismatch.load_samples(arguments.samples))
+            print_figures(model_figures(load_params(arguments.params), spread, arguments.seed))
             return 0
 
         setup = setup_from_environment()
@@ -179,11 +227,16 @@ def main(argv=None):
         path = setup.folder / "model_params.json"
         save_params(params_from_figures(figures, setup), path)
 
-        # The model reads the file back, as every other user of it does.
+        samples_path = setup.folder / "model_samples.json"
+        mismatch.save_samples(simulate_samples(setup), samples_path)
+
+        # The model reads both files back, as every other user of them does.
         params = load_params(path)
+        samples = mismatch.load_samples(samples_path)
         transistor = figures["channel_readout_error_pct"]
         print(f"transistor_readout_error_pct = {transistor:.6g}")
-        print_figures(model_figures(params, setup.seed, transistor))
+        print_figures(sample_figures(samples, params))
+        print_figures(model_figures(params, mismatch.spread_of(samples), setup.seed, transistor))
     except (SimulationError, ParamError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -88,7 +88,7 @@ def text(lines):
 # source between two 1 kOhm skin series resistances, into the demodulator.
 # The gain is read at 100 Hz, and the delay from the phase at 10 kHz.
 DELAY_HZ = 10e3
-def pga_deck(setup):
+def pga_deck(setup, delay=True, offset=False):
     lines = opening("amplifier gain at every step", setup, parents=("pga",))
     lines += [".param step=0", *supply(),
               "Xbias vdd 0 iref ib1 ib2 vdd 0 0 0 bias"]
@@ -110,10 +110,15 @@ def pga_deck(setup):
         body += [f"alterparam step = {step}", "reset", "destroy all",
                  "ac lin 1 100 100",
                  f"let ratio = {ratio}",
-                 *report(f"pga_gain_{step}", "mag(ratio)"),
-                 f"ac lin 1 {DELAY_HZ:g} {DELAY_HZ:g}",
-                 f"let ratio = {ratio}",
-                 *report(f"pga_delay_{step}_us", f"-1e6*ph(ratio)/(2*{math.pi:.12g}*{DELAY_HZ:g})")]
+                 *report(f"pga_gain_{step}", "mag(ratio)")]
+        if delay:
+            body += [f"ac lin 1 {DELAY_HZ:g} {DELAY_HZ:g}",
+                     f"let ratio = {ratio}",
+                     *report(f"pga_delay_{step}_us", f"-1e6*ph(ratio)/(2*{math.pi:.12g}*{DELAY_HZ:g})")]
+
+    # The output offset at the highest gain, the inputs shorted by the source.
+    if offset:
+        body += ["op", *report("pga_output_offset_mv", "1000*(v(amp_p) - v(amp_n))")]
     return text(lines + control(body))
 
 
@@ -161,6 +166,55 @@ def injector_deck(setup):
                  "else",
                  f'  echo "error: operating point failed at {name}"',
                  "end"]
+    return text(lines + control(body))
+
+
+# DAC CELLS
+# The bias block and the DAC alone, the source held 10 mV above mid-supply
+# and the sink 10 mV below, as a 100 Ohm load leaves them. The cells' shares
+# of the source current are read at the codes that enable one cell more.
+def dac_cell_deck(setup, codes):
+    lines = opening("source current at the codes of single cells", setup)
+    lines += [".param mode=0 b0=0 b1=0 b2=0", *supply(),
+              "Xbias vdd 0 iref ib1 ib2 ib_dac 0 0 0 bias",
+              "Vib1 ib1 0 {vdd/2}",
+              "Vib2 ib2 0 {vdd/2}"]
+    lines += driven("mode", "{mode*vdd}")
+    lines += [line for bit in range(3) for line in driven(f"c{bit}", f"{{b{bit}*vdd}}")]
+    lines += ["Xdac vdd 0 ib_dac mode c0 c1 c2 src snk current_dac",
+              "Vsrc src 0 {vdd/2 + 10m}",
+              "Vsnk snk 0 {vdd/2 - 10m}"]
+    body = []
+    for mode in range(len(MODES)):
+        for code in codes:
+            bits = [f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(3)]
+            body += [f"alterparam mode = {mode}", *bits, "reset", "destroy all", "op",
+                     *report(f"cell_{MODES[mode]}_{code}_ua", "1e6*i(vsrc)")]
+    return text(lines + control(body))
+
+
+# PREAMPLIFIER OFFSET
+# Each comparator's preamplifier at the operating point, its input first at
+# the threshold and then 1 mV above it. The offset is the output at the
+# threshold over the gain, an estimate that leaves out the latch's own offset
+# divided by that gain.
+def offset_deck(setup):
+    lines = opening("comparator preamplifier offsets", setup)
+    lines += [f".param vl={{{VL_SHARE:g}*vdd}} vh={{{VH_SHARE:g}*vdd}} step=0", *supply(),
+              "Xbias vdd 0 iref vdd vdd vdd ib_vh ib_vl 0 bias",
+              "Vstb stb 0 0"]
+    for name in ("vl", "vh"):
+        lines += [f"Vref_{name}_p ref_{name}_p 0 {{vdd/2 + {name}/2}}",
+                  f"Vref_{name}_n ref_{name}_n 0 {{vdd/2 - {name}/2}}",
+                  f"Vin_{name}_p in_{name}_p 0 {{vdd/2 + {name}/2 + step/2}}",
+                  f"Vin_{name}_n in_{name}_n 0 {{vdd/2 - {name}/2 - step/2}}",
+                  f"X{name} vdd 0 ib_{name} in_{name}_p in_{name}_n ref_{name}_p ref_{name}_n stb out_{name} comparator"]
+    body = ["op"]
+    body += [f"let at_{name} = v(x{name}.pre_p) - v(x{name}.pre_n)" for name in ("vl", "vh")]
+    body += ["alterparam step = 1m", "reset", "op"]
+    for name in ("vl", "vh"):
+        body += [f"let above_{name} = v(x{name}.pre_p) - v(x{name}.pre_n)",
+                 *report(f"offset_{name}_mv", f"-op1.at_{name}/(above_{name} - op1.at_{name})")]
     return text(lines + control(body))
 
 

@@ -1,12 +1,10 @@
 """Long decision records and mismatch parts of the channel model."""
 
-import json
 import math
-from dataclasses import replace
 
 import numpy as np
 
-from .channel import CHOP_PERIOD_S, MODES, Channel, Comparator, ParamError
+from .channel import CHOP_PERIOD_S
 
 DWELL_CYCLES = 4
 DWELL_S = DWELL_CYCLES * CHOP_PERIOD_S
@@ -106,47 +104,35 @@ def expected_wrong_shares(params, margin_v=EDGE_MARGIN_V):
     return shares
 
 
+# LOCK FALLS
+# While LOCK is high the search steps only after two out-of-window dwells in
+# a row, and no timed restart is left, so at a steady reading inside the
+# window every fall of LOCK is such a pair. A fall starts the count again.
+def lock_falls(decisions):
+    """Falls of LOCK over a sequence of dwell decisions at a locked reading."""
+    falls = 0
+    missed = False
+    for decision in decisions:
+        if decision == HOLD:
+            missed = False
+        elif missed:
+            falls += 1
+            missed = False
+        else:
+            missed = True
+    return falls
+
+
+def lock_fall_share(wrong_share):
+    """Falls per dwell with independent dwells, each wrong with wrong_share.
+
+    A pair of wrong dwells in a row, counted again after each, takes
+    (1 + p) / p^2 dwells on average.
+    """
+    return wrong_share ** 2 / (1 + wrong_share)
+
+
 def lock_losses_per_hour(wrong, count):
-    """A locked channel reads inside the window, so a wrong dwell there clears LOCK."""
-    worst = max(wrong["vl_inside"], wrong["vh_inside"])
-    return worst / count * 3600 / DWELL_S
-
-
-# MISMATCH PARTS
-def load_sigmas(path):
-    try:
-        with open(path) as handle:
-            data = json.load(handle)
-        return {name: float(data[name]["sigma"]) for name in
-                ("gain_sigma_pct", "current_sigma_pct", "comparator_offset_sigma_mv")}
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ParamError(f"mismatch file {path}: {error}") from None
-
-
-def draw_part(params, sigmas, rng):
-    gain_scale = 1 + 0.01 * sigmas["gain_sigma_pct"] * rng.standard_normal(len(params.gain))
-    current_scale = 1 + 0.01 * sigmas["current_sigma_pct"] * rng.standard_normal()
-    offsets = sigmas["comparator_offset_sigma_mv"] * rng.standard_normal(2)
-    low = params.comparator_vl
-    high = params.comparator_vh
-    return replace(
-        params,
-        gain=tuple(gain * scale for gain, scale in zip(params.gain, gain_scale)),
-        current_ua={name: tuple(current_scale * value for value in params.current_ua[name])
-                    for name in MODES},
-        comparator_vl=Comparator(low.offset_mv + offsets[0], low.noise_mv_rms),
-        comparator_vh=Comparator(high.offset_mv + offsets[1], high.noise_mv_rms),
-    )
-
-
-def readout_yield_pct(params, sigmas, parts, seed, limit_pct=5.0):
-    """Share of parts whose worst state reads within limit_pct."""
-    rng = np.random.default_rng(seed)
-    good = 0
-    worst_seen = 0.0
-    for _ in range(parts):
-        error = abs(Channel(draw_part(params, sigmas, rng)).worst_state()[0])
-        worst_seen = max(worst_seen, error)
-        good += error <= limit_pct
-    return 100 * good / parts, worst_seen
-
+    """Falls of LOCK per hour at the worse reading inside the window."""
+    worst = max(wrong["vl_inside"], wrong["vh_inside"]) / count
+    return lock_fall_share(worst) * 3600 / DWELL_S

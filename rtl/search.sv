@@ -4,9 +4,9 @@
 module search (
     input  logic       clk,
     input  logic       rstn,
-    input  logic       mode,    // 0 tissue, 1 load
-    input  logic       hi,      // comparator output above VH
-    input  logic       lo_ok,   // comparator output above VL
+    input  logic       mode,      // 0 tissue, 1 load
+    input  logic       hi,        // comparator output above VH
+    input  logic       lo_ok,     // comparator output above VL
     output logic       ph,
     output logic       stb,
     output logic       byp,
@@ -15,7 +15,8 @@ module search (
     output logic [2:0] gain,
     output logic       lock,
     output logic       over,
-    output logic       under
+    output logic       under,
+    output logic       dac_mode   // synchronised mode to the current DAC
 );
 
     localparam logic [2:0] GAIN_MAX = 3'd4;  // 32 dB
@@ -24,21 +25,22 @@ module search (
     // STATE
     logic [1:0] phase;
     logic [1:0] cycle_count;
-    logic [4:0] hold_count;
     logic       waiting;         // partial chopping cycle after a mode restart
+    logic       settling;        // wait dwell after a restart, no decision
+    logic       missed;          // one out-of-window dwell while locked
     logic       hi_first;
     logic       low_first;
     logic [1:0] arm_shift;
     logic       mode_meta;
     logic       mode_sync;
-    logic       mode_last;
 
     logic [2:0] code_next;
     logic [2:0] gain_next;
-    logic [4:0] hold_next;
     logic       lock_next;
     logic       over_next;
     logic       under_next;
+    logic       settling_next;
+    logic       missed_next;
 
     logic restart;
     logic first_end;
@@ -62,19 +64,22 @@ module search (
     end
 
     // MODE SYNCHRONISER
+    // dac_mode is the synchroniser's last stage. Once armed it changes only
+    // on the restart edge, which also clears LOCK, so the current never
+    // changes under a LOCK that is still high.
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
             mode_meta <= 1'b0;
             mode_sync <= 1'b0;
-            mode_last <= 1'b0;
+            dac_mode  <= 1'b0;
         end else begin
             mode_meta <= mode;
             mode_sync <= mode_meta;
-            mode_last <= mode_sync;
+            dac_mode  <= mode_sync;
         end
     end
 
-    assign restart = arm_shift[1] & (mode_sync ^ mode_last);
+    assign restart = arm_shift[1] & (mode_sync ^ dac_mode);
 
     // CHOPPING PHASE AND STROBE
     always_ff @(posedge clk or negedge rstn) begin
@@ -107,45 +112,48 @@ module search (
     assign too_high = hi_first & hi & !too_low;
 
     always_comb begin
-        code_next  = code;
-        gain_next  = gain;
-        hold_next  = hold_count;
-        lock_next  = lock;
-        over_next  = over;
-        under_next = under;
+        code_next     = code;
+        gain_next     = gain;
+        lock_next     = lock;
+        over_next     = over;
+        under_next    = under;
+        settling_next = settling;
+        missed_next   = missed;
 
         if (dwell_end) begin
-            hold_next  = 5'd0;
-            lock_next  = 1'b0;
-            over_next  = 1'b0;
-            under_next = 1'b0;
-
-            if (too_low) begin
-                if (code == 3'd0 && gain < GAIN_MAX)
-                    gain_next = gain + 3'd1;
-                else if (code < CODE_MAX)
-                    code_next = code + 3'd1;
-                else
-                    under_next = gain == GAIN_MAX;
-            end else if (too_high) begin
-                // A reading above the window restarts the search from the
-                // least current and gain, so the state it ends in is the one
-                // a search from reset finds for the same load.
-                if (code != 3'd0 || gain != 3'd0) begin
-                    code_next = 3'd0;
-                    gain_next = 3'd0;
-                end else begin
-                    over_next = 1'b1;
-                end
-            end else if (code != 3'd0 && hold_count == 5'd31) begin
-                // Every 32nd hold above code 0 searches again from the least
-                // current and gain, so a load that drifted up is read with
-                // the least current.
-                code_next = 3'd0;
-                gain_next = 3'd0;
+            if (settling) begin
+                // The output may still carry the power-up state or the
+                // reading before the restart, so this dwell decides nothing.
+                settling_next = 1'b0;
+            end else if (lock && !missed && (too_low || too_high)) begin
+                missed_next = 1'b1;
             end else begin
-                hold_next = hold_count + 5'd1;
-                lock_next = 1'b1;
+                missed_next = 1'b0;
+                lock_next   = 1'b0;
+                over_next   = 1'b0;
+                under_next  = 1'b0;
+
+                if (too_low) begin
+                    if (code == 3'd0 && gain < GAIN_MAX)
+                        gain_next = gain + 3'd1;
+                    else if (code < CODE_MAX)
+                        code_next = code + 3'd1;
+                    else
+                        under_next = gain == GAIN_MAX;
+                end else if (too_high) begin
+                    // A reading above the window restarts the search from the
+                    // least current and gain, so the state it ends in is the one
+                    // a search from reset finds for the same load.
+                    if (code != 3'd0 || gain != 3'd0) begin
+                        code_next     = 3'd0;
+                        gain_next     = 3'd0;
+                        settling_next = 1'b1;
+                    end else begin
+                        over_next = 1'b1;
+                    end
+                end else begin
+                    lock_next = 1'b1;
+                end
             end
         end
     end
@@ -156,10 +164,11 @@ module search (
             code        <= 3'd0;
             gain        <= 3'd0;
             gsel        <= 5'b00001;
-            hold_count  <= 5'd0;
             lock        <= 1'b0;
             over        <= 1'b0;
             under       <= 1'b0;
+            settling    <= 1'b1;
+            missed      <= 1'b0;
             cycle_count <= 2'd0;
             waiting     <= 1'b0;
         end else if (restart) begin
@@ -168,20 +177,22 @@ module search (
             code        <= 3'd0;
             gain        <= 3'd0;
             gsel        <= 5'b00001;
-            hold_count  <= 5'd0;
             lock        <= 1'b0;
             over        <= 1'b0;
             under       <= 1'b0;
+            settling    <= 1'b1;
+            missed      <= 1'b0;
             cycle_count <= 2'd0;
             waiting     <= !cycle_end;
         end else begin
-            code       <= code_next;
-            gain       <= gain_next;
-            gsel       <= 5'b00001 << gain_next;
-            hold_count <= hold_next;
-            lock       <= lock_next;
-            over       <= over_next;
-            under      <= under_next;
+            code     <= code_next;
+            gain     <= gain_next;
+            gsel     <= 5'b00001 << gain_next;
+            lock     <= lock_next;
+            over     <= over_next;
+            under    <= under_next;
+            settling <= settling_next;
+            missed   <= missed_next;
 
             if (cycle_end) begin
                 waiting     <= 1'b0;

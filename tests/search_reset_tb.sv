@@ -19,6 +19,7 @@ module search_reset_tb;
     logic       lock;
     logic       over;
     logic       under;
+    logic       dac_mode;
 
     int unsigned seed = 32'd7;
     int unknown_outputs = 0;
@@ -32,13 +33,14 @@ module search_reset_tb;
     task automatic check_outputs();
         unknown_outputs += $isunknown(ph) + $isunknown(stb) + $isunknown(byp)
                          + $isunknown(code) + $isunknown(gsel) + $isunknown(gain)
-                         + $isunknown(lock) + $isunknown(over) + $isunknown(under);
+                         + $isunknown(lock) + $isunknown(over) + $isunknown(under)
+                         + $isunknown(dac_mode);
         samples++;
     endtask
 
     // STIMULUS
-    // The comparator inputs follow a fixed pseudo-random sequence so that
-    // the search takes steps, flags and holds during the run.
+    // The comparator inputs and MODE follow a fixed pseudo-random sequence
+    // so that the search takes steps, flags, holds and restarts during the run.
     initial begin
         rstn  = 1'b0;
         mode  = 1'b0;
@@ -62,6 +64,8 @@ module search_reset_tb;
             seed  = seed * 32'd1664525 + 32'd1013904223;
             hi    = seed[31];
             lo_ok = seed[30] | seed[29];
+            if (seed[28:25] == 4'd0)
+                mode = ~mode;
             check_outputs();
         end
 

@@ -4,7 +4,6 @@ import pytest
 
 from model import ParamError, load_params, nominal_params
 from model.channel import save_params
-from model.records import load_sigmas
 
 
 def test_missing_file(tmp_path):
@@ -52,8 +51,3 @@ def test_partial_slope(cases, tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(ParamError, match="current_slope_ua_per_v.load is missing"):
         load_params(path)
-
-
-def test_missing_mismatch_file(tmp_path):
-    with pytest.raises(ParamError, match="mismatch file"):
-        load_sigmas(tmp_path / "absent.json")

@@ -4,10 +4,9 @@ import numpy as np
 import pytest
 
 from model import Channel, Comparator, load_params, nominal_params
-from model.records import (DWELL_S, HOLD, TOO_HIGH, TOO_LOW, dwell_decision,
-                           expected_wrong_shares, load_sigmas, lock_losses_per_hour,
-                           readout_yield_pct, wrong_dwell_counts)
-from model.bench import MISMATCH_FILE
+from model.records import (DWELL_S, HOLD, TOO_HIGH, TOO_LOW, dwell_decision, dwells,
+                           expected_wrong_shares, lock_fall_share, lock_falls,
+                           lock_losses_per_hour, wrong_dwell_counts)
 
 
 def comparators(params, low, high):
@@ -49,7 +48,8 @@ def test_offset_beyond_the_margin_always_decides_wrongly():
     params = comparators(nominal_params(), (2.0, 0.0), (0.0, 0.0))
     wrong = wrong_dwell_counts(params, 10_000, seed=1)
     assert wrong == {"vl_outside": 0, "vl_inside": 10_000, "vh_inside": 0, "vh_outside": 0}
-    assert lock_losses_per_hour(wrong, 10_000) == pytest.approx(3600 / DWELL_S)
+    # Every dwell is wrong, so LOCK falls on every second dwell.
+    assert lock_losses_per_hour(wrong, 10_000) == pytest.approx(0.5 * 3600 / DWELL_S)
 
 
 # With 1 mV of noise at VL and readings 1 mV from it, a strobe is wrong with
@@ -82,25 +82,36 @@ def test_records_repeat_with_their_seed():
     assert wrong_dwell_counts(params, 50_000, seed=3) == wrong_dwell_counts(params, 50_000, seed=3)
 
 
-# YIELD
-def test_yield_bounds():
-    quiet = {"gain_sigma_pct": 0.0, "current_sigma_pct": 0.0, "comparator_offset_sigma_mv": 0.0}
-    share, worst = readout_yield_pct(nominal_params(), quiet, 20, seed=1)
-    assert (share, worst) == (100.0, pytest.approx(0.0, abs=1e-9))
-
-    params = nominal_params()
-    high = replace(params, gain=tuple(1.06 * gain for gain in params.gain))
-    share, worst = readout_yield_pct(high, quiet, 20, seed=1)
-    assert (share, worst) == (0.0, pytest.approx(6.0, abs=1e-6))
-
-
-# A current sigma of 3 % alone leaves |error| within 5 % for 90.4 % of parts.
-def test_yield_follows_the_current_sigma():
-    sigmas = {"gain_sigma_pct": 0.0, "current_sigma_pct": 3.0, "comparator_offset_sigma_mv": 0.0}
-    share, _ = readout_yield_pct(nominal_params(), sigmas, 4000, seed=5)
-    assert share == pytest.approx(90.4, abs=2.0)
+# LOCK FALLS
+@pytest.mark.parametrize("decisions, falls", [
+    ([HOLD] * 50, 0),
+    ([TOO_LOW, HOLD] * 20, 0),
+    ([TOO_HIGH, HOLD, TOO_LOW, HOLD], 0),
+    ([TOO_LOW, TOO_LOW], 1),
+    ([TOO_LOW, TOO_HIGH], 1),
+    ([TOO_LOW, TOO_LOW, TOO_LOW], 1),
+    ([TOO_LOW] * 4, 2),
+    ([TOO_HIGH, TOO_HIGH, HOLD, TOO_LOW, HOLD, TOO_LOW, TOO_LOW], 2),
+])
+def test_lock_falls_after_two_dwells_in_a_row(decisions, falls):
+    assert lock_falls(decisions) == falls
 
 
-def test_committed_sigmas():
-    assert load_sigmas(MISMATCH_FILE) == {"gain_sigma_pct": 0.21, "current_sigma_pct": 0.3867,
-                                          "comparator_offset_sigma_mv": 0.73}
+def test_steady_reading_never_drops_lock():
+    assert lock_losses_per_hour({"vl_inside": 0, "vh_inside": 0}, 1_000_000) == 0.0
+
+
+# With 1 mV of noise at VL and a reading 1 mV inside it, p = 0.2921 of the
+# dwells are wrong, and LOCK falls on p^2 / (1 + p) = 0.0660 of them.
+def test_fall_share_follows_a_record():
+    params = comparators(nominal_params(), (0.0, 1.0), (0.0, 1.0))
+    count = 400_000
+    record = dwells(params, params.vl_v + 1e-3, count, np.random.default_rng(11))
+    share = float(np.mean(record != HOLD))
+    assert share == pytest.approx(0.2921, abs=0.003)
+    assert lock_falls(record) / count == pytest.approx(lock_fall_share(share), abs=0.002)
+    assert lock_fall_share(0.2921) == pytest.approx(0.0660, abs=1e-4)
+
+    wrong = wrong_dwell_counts(params, count, seed=11)
+    per_hour = lock_losses_per_hour(wrong, count)
+    assert per_hour == pytest.approx(0.0660 * 3600 / DWELL_S, rel=0.03)

@@ -27,7 +27,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--height", type=int, default=1200)
+    parser.add_argument("--size", type=int, default=1200, help="pixels along the longer side")
     parser.add_argument("--layers", default=os.path.join(
         os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     args = parser.parse_args()
@@ -51,9 +51,11 @@ def main():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
 
     box = cell.dbbox()
-    width = max(1, int(args.height * box.width() / box.height()))
+    scale = args.size / max(box.width(), box.height())
+    width = max(1, int(scale * box.width()))
+    height = max(1, int(scale * box.height()))
     view.zoom_box(box.enlarged(1.0, 1.0))
-    view.save_image(args.png, width, args.height)
+    view.save_image(args.png, width, height)
     print(f"{args.png}: {cell.name}, {box.width():.1f} x {box.height():.1f} um")
 
 

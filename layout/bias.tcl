@@ -1,0 +1,121 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# SHARED CANDIDATES
+
+# A common-centroid row of identical units from a pattern of keys, where the
+# dictionary units gives each key's {left gate right} nets. The pattern is given for the left
+# half, and the right half is its mirror image with every unit flipped, so
+# every key has its centroid and its drain orientations balanced about the
+# row's centre. A dummy of the same size closes each end.
+proc centroid_row {prefix type w l half_pattern units} {
+    set devices [list [list ${prefix}_dummy_left $type $w $l dummy dummy dummy]]
+    set position 0
+    foreach side {left right} {
+        if {$side eq "right"} {
+            set half_pattern [lreverse $half_pattern]
+        }
+        foreach key $half_pattern {
+            lassign [dict get $units $key] left gate right
+            if {$side eq "right"} {
+                lassign [list $right $left] left right
+            }
+            lappend devices [list ${prefix}_${key}_$position $type $w $l $left $gate $right]
+            incr position
+        }
+    }
+    lappend devices [list ${prefix}_dummy_right $type $w $l dummy dummy dummy]
+    return $devices
+}
+
+# Tap rows below a device row at y and above it at top_tap.
+proc tap_rows {kind x_low x_high y top_tap} {
+    tap_row $kind [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] [expr {$y - 0.8}]
+    tap_row $kind [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] $top_tap
+}
+
+start_cell bias
+
+# NMOS MIRROR UNITS
+# Every mirror device is four 15/15 units, a parallel pair of upper units
+# (drain to the cascode) in series with a pair of lower units (source to
+# ground). Each half of the row holds one upper and one lower unit of every
+# device. The diode (0) and the DAC reference (3) sit side by
+# side.
+set n_unit 15
+set n_half {u1 u4 u0 u3 u2 l2 l3 l0 l4 l1}
+set n_units {}
+foreach index {0 1 2 3 4} {
+    dict set n_units u$index [list n$index IREF n${index}m]
+    dict set n_units l$index [list n${index}m IREF VSS]
+}
+set n_mirror [centroid_row xmn nfet_01v8 $n_unit $n_unit $n_half $n_units]
+
+# NMOS CASCODES
+# Each is four 10 um fingers, beside the mirror row past the spines.
+set n_cascodes {}
+foreach index {0 1 2 3 4} drain {IREF IBN1 IBN2 IBN3 pg} {
+    foreach finger {1 2 3 4} {
+        lappend n_cascodes [list xmc${index}_$finger nfet_01v8_lvt 10 0.5 n$index IREF $drain]
+    }
+}
+
+# PMOS MIRROR UNITS
+# Every mirror device is four 12.5/2 units in parallel, in the same
+# mirrored pattern.
+set p_unit 12.5
+set p_half {1 2 0 3 3 0 2 1}
+set p_units {}
+foreach index {0 1 2 3} {
+    dict set p_units $index [list p$index pg VDD]
+}
+set p_mirror [centroid_row xmp pfet_01v8 $p_unit 2 $p_half $p_units]
+
+# PMOS CASCODES
+set p_cascodes {}
+foreach index {0 1 2 3} drain {pg IBP1 IBP2 IBP3} {
+    lappend p_cascodes [list xpc$index pfet_01v8_lvt 4 2 p$index pg $drain]
+}
+
+# PLACEMENT
+# The NMOS row runs from the left edge, the spines follow it, and the NMOS
+# cascodes follow the spines. The PMOS row and its cascodes sit above the
+# NMOS row and end at the spines.
+set x_start 1.0
+lassign [lay_out $x_start 1.0 $n_mirror] n_mirror_placed n_mirror_end
+set x_spines [expr {$n_mirror_end + 2.0}]
+set n_cascode_start [expr {[spines {VSS VDD IREF IBN1 IBN2 IBN3 IBP1 IBP2 IBP3 pg} $x_spines 0.9] + 1.2}]
+lassign [lay_out $n_cascode_start 0.62 $n_cascodes] n_cascodes_placed
+
+lassign [lay_out 0 1.0 $p_mirror] placed p_mirror_width
+lassign [lay_out 0 1.0 $p_cascodes] placed p_cascodes_width
+set p_start [expr {$x_spines - 2.0 - $p_mirror_width - 2.0 - $p_cascodes_width}]
+lassign [lay_out $p_start 1.0 $p_mirror] p_mirror_placed p_mirror_end
+lassign [lay_out [expr {$p_mirror_end + 2.0}] 1.0 $p_cascodes] p_cascodes_placed
+
+# NMOS ROW
+# The middle nets stay under the mirror row, so each shares its track with
+# a cascode drain, which only runs from the spines to the right.
+set n_sd_nets {VSS n0m|IREF n1m|IBN1 n2m|IBN2 n3m|IBN3 n4m|pg n0 n1 n2 n3 n4}
+set y_n [expr {1.0 + 1.6 + ([llength $n_sd_nets] - 1) * $track_pitch}]
+channel n_sd [expr {$y_n - 1.6}] -1 $n_sd_nets
+channel n_gate [expr {$y_n + $n_unit + 1.6}] 1 {IREF}
+set n_top_tap [expr {$y_n + $n_unit + 0.85}]
+lassign [device_row $y_n $n_mirror_placed n_sd n_gate VSS $n_top_tap] x_low
+lassign [device_row $y_n $n_cascodes_placed n_sd n_gate VSS $n_top_tap] x_cascode_low x_high
+tap_rows p $x_low $x_high $y_n $n_top_tap
+
+# PMOS ROW
+set p_sd_nets {VDD p0 p1 p2 p3 pg IBP1 IBP2 IBP3}
+set y_p [expr {[channel_edge n_gate] + 1.0 + 1.6 + ([llength $p_sd_nets] - 1) * $track_pitch}]
+channel p_sd [expr {$y_p - 1.6}] -1 $p_sd_nets
+channel p_gate [expr {$y_p + $p_unit + 1.6}] 1 {pg}
+set p_top_tap [expr {$y_p + $p_unit + 0.85}]
+lassign [device_row $y_p $p_mirror_placed p_sd p_gate VDD $p_top_tap] x_low
+lassign [device_row $y_p $p_cascodes_placed p_sd p_gate VDD $p_top_tap] x_cascode_low x_high
+tap_rows n $x_low $x_high $y_p $p_top_tap
+rect nwell [expr {$x_low - 1.2}] [expr {$y_p - 1.3}] [expr {$x_high + 1.2}] [expr {$p_top_tap + 0.5}]
+
+# TRACKS, SPINES AND PORTS
+route_tracks
+label_ports {VDD VSS IREF IBN1 IBN2 IBN3 IBP1 IBP2 IBP3}
+finish_cell bias

@@ -1,5 +1,6 @@
 PYTHON ?= python3
 ROOT := $(CURDIR)
+comma := ,
 
 .PHONY: all logic layout layout-plot test logic-test model-test channel crossings crossings-channel flow clean venv datasheet-plots
 
@@ -25,7 +26,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := comparator
+LAYOUT_CELLS := comparator bias current_dac
 
 layout:
 	mkdir -p build/layout
@@ -36,7 +37,7 @@ layout:
 
 layout-plot: layout
 	for cell in $(LAYOUT_CELLS); do \
-		$(PYTHON_EXE) scripts/plot_layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+		$(PYTHON_EXE) scripts/plot_layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png --size 1600 || exit 1; \
 	done
 
 # FLOW
@@ -70,7 +71,11 @@ datasheet-plots: $(VENV)/bin/python
 	$(VENV)/bin/python scripts/plot_datasheet.py $(RUN) "$(LABEL)"
 	$(VENV)/bin/python scripts/characteristics_table.py $(RUN) "$(LABEL)" > doc/characteristics_table.rst
 	$(VENV)/bin/python scripts/plot_search.py $(RUN)/spec/channel_tissue/tt_rload_7071/search.dat \
-		doc/plots/search_tissue_7071.png --title "channel_tissue, tt, 7.07 kOhm, $(LABEL)"
+		doc/plots/search_tissue_7071.png --title "channel_tissue, tt, 7.07 kOhm, $(LABEL) ($(EXTRACTED))"
+
+# The drawn blocks are simulated from their extracted layouts in every
+# channel run, and the other blocks from their schematics.
+EXTRACTED := $(subst $(eval) ,$(comma) ,$(LAYOUT_CELLS)) extracted, other blocks schematic
 
 # MAIN JOB
 # The whole channel at the typical corner for the middle tissue load.
@@ -79,7 +84,7 @@ CHANNEL_RUN := build/signoff/channel/spec/channel_tissue/tt_rload_7071.0
 channel: all $(VENV)/bin/python
 	signoff sim signoff/hiprange_sense.toml channel_tissue --corner tt --at rload=7071 --out build/signoff/channel
 	$(VENV)/bin/python scripts/plot_search.py $(CHANNEL_RUN)/search.dat build/channel_search.png \
-		--title "channel_tissue, tt, 7.07 kOhm (schematic)"
+		--title "channel_tissue, tt, 7.07 kOhm ($(EXTRACTED))"
 	@echo "search plot: build/channel_search.png"
 
 # CORNER CROSSINGS

@@ -96,6 +96,12 @@ Rdc_b ref_b 0 1g
 .csparam hold_dwells={hold_dwells}
 .csparam trun={tstop + hold_dwells*800u}
 
+* SOLVER
+* KLU took the 1 kOhm tissue run at tt from 3 min 26 s to 2 min 41 s with
+* the comparator, bias and DAC extracted, with the same figures to the last
+* digit printed.
+.option klu
+
 .control
 set num_threads=1
 save vdd_src i(vsupply) i(vload) outp outn ph lock over under
@@ -168,6 +174,11 @@ let over_seen = vecmax(v(over)) gt half
 echo "lock_rises = $&lock_rises"
 echo "lock_falls = $&lock_falls"
 echo "over_seen = $&over_seen"
+if locked
+  meas tran lock_last_rise when v(lock)=half rise=last
+  let held_dwells = (end_t - lock_last_rise)/800u
+  echo "held_dwells = $&held_dwells"
+end
 
 * READOUT WINDOW
 * Four whole chopping cycles, between PH rising edges, so the amplifier

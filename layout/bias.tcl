@@ -1,38 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# SHARED CANDIDATES
-
-# A common-centroid row of identical units from a pattern of keys, where the
-# dictionary units gives each key's {left gate right} nets. The pattern is given for the left
-# half, and the right half is its mirror image with every unit flipped, so
-# every key has its centroid and its drain orientations balanced about the
-# row's centre. A dummy of the same size closes each end.
-proc centroid_row {prefix type w l half_pattern units} {
-    set devices [list [list ${prefix}_dummy_left $type $w $l dummy dummy dummy]]
-    set position 0
-    foreach side {left right} {
-        if {$side eq "right"} {
-            set half_pattern [lreverse $half_pattern]
-        }
-        foreach key $half_pattern {
-            lassign [dict get $units $key] left gate right
-            if {$side eq "right"} {
-                lassign [list $right $left] left right
-            }
-            lappend devices [list ${prefix}_${key}_$position $type $w $l $left $gate $right]
-            incr position
-        }
-    }
-    lappend devices [list ${prefix}_dummy_right $type $w $l dummy dummy dummy]
-    return $devices
-}
-
-# Tap rows below a device row at y and above it at top_tap.
-proc tap_rows {kind x_low x_high y top_tap} {
-    tap_row $kind [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] [expr {$y - 0.8}]
-    tap_row $kind [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] $top_tap
-}
-
 start_cell bias
 
 # NMOS MIRROR UNITS

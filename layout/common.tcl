@@ -136,13 +136,15 @@ proc transistor {name type w l x y} {
 # DEVICE ROWS
 # A row of transistors, each entry {name type w l left gate right x} with x
 # the gate centre. A net named "dummy" ties the whole device to the row's tap
-# net. Returns the row's left and right diffusion edges.
+# net, and a source or drain net that starts with "~" is local to the row:
+# its terminals are joined by a metal 1 strap just under the diffusion
+# instead of a track. Returns the row's left and right diffusion edges.
 proc device_row {y devices below above tap_net {top_tap ""}} {
     set tap_y [expr {$y - 0.8}]
     set edges {}
     foreach device $devices {
         lassign $device name type w l left gate right x
-        set half [expr {$l / 2.0 + 0.29}]
+        set half [expr {$l / 2.0 + ([string match pfet* $type] ? 0.47 : 0.29)}]
         lappend edges [expr {$x - $half}] [expr {$x + $half}]
         lassign [transistor $name $type $w $l $x $y] x_left pad x_right
         if {$gate eq "dummy"} {
@@ -153,17 +155,56 @@ proc device_row {y devices below above tap_net {top_tap ""}} {
                 rect m1 [expr {$x_right - 0.115}] $pad [expr {$x_right + 0.115}] [expr {$top_tap + 0.2}]
                 mcon $x_right $top_tap
             }
-        } else {
-            foreach {net x_net} [list $left $x_left $right $x_right] {
-                stub $below $net $x_net [expr {$y + 0.1}]
-                if {$net eq $tap_net} {
-                    mcon $x_net $tap_y
-                }
-            }
-            stub $above $gate $x $pad
+            continue
         }
+        foreach {net x_net} [list $left $x_left $right $x_right] {
+            if {[string index $net 0] eq "~"} {
+                lappend straps($net) $x_net
+                continue
+            }
+            stub $below $net $x_net [expr {$y + 0.1}]
+            if {$net eq $tap_net} {
+                mcon $x_net $tap_y
+            }
+        }
+        stub $above $gate $x $pad
+    }
+    foreach net [array names straps] {
+        foreach x_net $straps($net) {
+            rect m1 [expr {$x_net - 0.115}] [expr {$y - 0.45}] [expr {$x_net + 0.115}] [expr {$y + 0.1}]
+        }
+        rect m1 [expr {[tcl::mathfunc::min {*}$straps($net)] - 0.115}] [expr {$y - 0.45}] \
+            [expr {[tcl::mathfunc::max {*}$straps($net)] + 0.115}] [expr {$y - 0.17}]
     }
     return [list [tcl::mathfunc::min {*}$edges] [tcl::mathfunc::max {*}$edges]]
+}
+
+# Tap rows below a device row at y and above it at top_tap.
+proc tap_rows {kind x_low x_high y top_tap} {
+    tap_row $kind [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] [expr {$y - 0.8}]
+    tap_row $kind [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] $top_tap
+}
+
+# Track lists for a row of devices entered as device_row takes them: the
+# source and drain nets with the tap net first, and the gate nets.
+proc row_nets {devices tap_net} {
+    set below [list $tap_net]
+    set above {}
+    foreach device $devices {
+        lassign $device name type w l left gate right
+        if {$gate eq "dummy"} {
+            continue
+        }
+        foreach net [list $left $right] {
+            if {[string index $net 0] ne "~" && $net ni $below} {
+                lappend below $net
+            }
+        }
+        if {$gate ni $above} {
+            lappend above $gate
+        }
+    }
+    return [list $below $above]
 }
 
 # Left to right from the left diffusion edge x; returns the placed devices
@@ -191,6 +232,72 @@ proc mirror_pairs {axis start gap pairs} {
         set offset [expr {$offset + $half + $gap}]
     }
     return [list $placed [expr {$offset - $gap}]]
+}
+
+# COMMON-CENTROID ROWS AND UNIT ARRAYS
+# A common-centroid row of identical units from a pattern of keys, where the
+# dictionary units gives each key's {left gate right} nets. The pattern is
+# given for the left half, and the right half is its mirror image with every
+# unit flipped, so every key has its centroid and its drain orientations
+# balanced about the row's centre. A dummy of the same size closes each end.
+proc centroid_row {prefix type w l half_pattern units} {
+    set devices [list [list ${prefix}_dummy_left $type $w $l dummy dummy dummy]]
+    set position 0
+    foreach side {left right} {
+        if {$side eq "right"} {
+            set half_pattern [lreverse $half_pattern]
+        }
+        foreach key $half_pattern {
+            lassign [dict get $units $key] left gate right
+            if {$side eq "right"} {
+                lassign [list $right $left] left right
+            }
+            lappend devices [list ${prefix}_${key}_$position $type $w $l $left $gate $right]
+            incr position
+        }
+    }
+    lappend devices [list ${prefix}_dummy_right $type $w $l dummy dummy dummy]
+    return $devices
+}
+
+# An array of units in a ring of dummy units, its rows given as seen, top
+# row first, and drawn upwards from above y_next. unit_devices is called
+# with a unit's name and its label ("-" for a dummy) and returns the unit's
+# devices, the tallest height um wide. Every row has a tap row under and
+# over it, so no diffusion up to 28 um tall is 15 um from a tap. Returns the
+# array's left and right diffusion edges, the bottom and top rows' y and the
+# top of its last channel.
+proc unit_array {prefix rows unit_devices height tap_net kind gap y_next} {
+    global track_pitch x_start
+    set ring [lrepeat [expr {[llength [lindex $rows 0]] + 2}] -]
+    set patterns [list $ring]
+    foreach pattern [lreverse $rows] {
+        lappend patterns [list - {*}$pattern -]
+    }
+    lappend patterns $ring
+    set row 0
+    foreach pattern $patterns {
+        set devices {}
+        set column 0
+        foreach unit $pattern {
+            lappend devices {*}[{*}$unit_devices ${prefix}_${row}_$column $unit]
+            incr column
+        }
+        lassign [row_nets $devices $tap_net] below above
+        set y [expr {$y_next + 1.0 + 1.6 + [llength $below] * $track_pitch}]
+        if {$row == 0} {
+            set y_bottom $y
+        }
+        set top_tap [expr {$y + $height + 0.85}]
+        channel ${prefix}${row}_sd [expr {$y - 1.6}] -1 $below
+        channel ${prefix}${row}_gate [expr {$y + $height + 1.6}] 1 $above
+        lassign [lay_out $x_start $gap $devices] placed
+        lassign [device_row $y $placed ${prefix}${row}_sd ${prefix}${row}_gate $tap_net $top_tap] x_low x_high
+        tap_rows $kind $x_low $x_high $y $top_tap
+        set y_next [expr {[llength $above] > 0 ? [channel_edge ${prefix}${row}_gate] : $top_tap}]
+        incr row
+    }
+    return [list $x_low $x_high $y_bottom $y $y_next]
 }
 
 # SPINES

@@ -11,10 +11,10 @@ divided by the nominal gain and current, and it is not trimmed.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematic or the extracted layout. Unless a line says
-otherwise, the figures are from the sign-off run of commit 9ca167d (``.ci/run`` on a
-clean clone), in which the comparator is simulated from its extracted
-layout and every other block from its schematic with junction areas and
-estimated wire loads.
+otherwise, the figures are from the sign-off run of commit {{COMMIT}} (``.ci/run``
+on a clean clone), in which the comparator, the bias block and the current
+DAC are simulated from their extracted layouts and every other block from
+its schematic with junction areas and estimated wire loads.
 
 Block diagram
 -------------
@@ -43,10 +43,10 @@ Block diagram
    * - Block
      - Function
    * - bias
-     - cascoded mirror tree from IREF, 10 uA to each block
+     - cascoded mirror tree from IREF, 10 uA to each block (drawn)
    * - current_dac
      - binary PMOS source and NMOS sink, eight codes, four times the unit
-       in load mode
+       in load mode, the mode taken from the logic (drawn)
    * - h_bridge
      - chops the DAC current through the electrodes at PH, bypasses the
        skin while BYP is high
@@ -62,9 +62,10 @@ Block diagram
      - 40-unit res_high_po string for VMID, VL and VH
    * - comparator
      - two, each a cross-coupled preamplifier, a StrongARM latch and an SR
-       latch, strobed at STB
+       latch, strobed at STB (drawn)
    * - search
-     - chopping divider, strobes, dwell counter and search policy
+     - chopping divider, strobes, dwell counter, search policy and the
+       synchronised mode for the DAC
 
 Operating conditions
 --------------------
@@ -114,7 +115,9 @@ Ports
        a rising CLK edge.
    * - MODE
      - input
-     - 0 tissue, 1 load. It is synchronised, and a change restarts the search.
+     - 0 tissue, 1 load. It is synchronised, and a change restarts the
+       search. It reaches the current DAC only through the logic, so the
+       current changes on the clock edge on which LOCK falls.
    * - ELP, ELN
      - analog
      - electrodes
@@ -127,7 +130,9 @@ Ports
      - current code and gain step of the search
    * - LOCK
      - output
-     - the output is inside the window and the reading is valid
+     - the output is a settled reading inside the window for the CODE and
+       GAIN shown. It does not fall while the load is steady, and it falls
+       at most two dwells (1.6 ms) after the reading leaves the window.
    * - OVER, UNDER
      - output
      - out of range: above VH at CODE 0 and 0 dB, or below VL at CODE 7
@@ -144,12 +149,16 @@ The impedance is
     Z = mean(OUTP - OUTN) / (G x Iu x (1 + CODE))
 
 with G = 10^(GAIN x 8 dB / 20), Iu = 5 uA in tissue mode and 20 uA in load
-mode (the peak of the square current). The mean is taken over whole
-chopping cycles, between rising edges of PH, because the amplified offset
-leaves a 5 kHz ripple of about 5 % on the output. A single sample is not a
-reading. Take it while LOCK is high, from the second chopping cycle after
-LOCK rises: over the 1 kOhm tissue run at tt the mean from there differs
-from the mean 24 cycles later by 0.002 %.
+mode (the peak of the square current). The mean must be taken over whole
+chopping cycles, between rising edges of PH. The amplifier's offset,
+amplified and chopped by the demodulator, leaves a 5 kHz ripple on the
+output that cancels only over whole cycles. Over the model's 30 mismatch
+samples at each corner its half peak-to-peak reached {{RIPPLE}} of a reading
+at VL at 32 dB (``model``, ``worst_ripple_pct``), so a single sample, or a
+sample at a strobe, is not a reading. Take the reading while LOCK is high,
+from the second chopping cycle after LOCK rises: over the 1 kOhm tissue run
+at tt the mean from there differs from the mean 24 cycles later by
+0.002 %.
 
 Z is the square-wave demodulated impedance. For the bench skin model (Rs =
 0.2 R in series with Rp = 0.8 R parallel to Cp, Rp Cp = 10 us) it is
@@ -165,6 +174,10 @@ Search
 The search starts from CODE 0 at 0 dB, the least current and gain. Each step
 lasts one dwell of four chopping cycles, and the decision uses the two
 strobes of the dwell's last cycle, one in each half of the chopping period.
+After every restart (reset, a MODE change, a reading above the window) the
+search waits one whole dwell and decides nothing, so neither the power-up
+state of the filter nor the reading before the restart can decide it. Its
+first decision comes eight cycles after the restart.
 
 .. list-table::
    :header-rows: 1
@@ -181,32 +194,47 @@ strobes of the dwell's last cycle, one in each half of the chopping period.
      - restart from CODE 0 at 0 dB. OVER at CODE 0 and 0 dB.
    * - hold
      - neither
-     - set LOCK. Every 32nd hold above CODE 0 restarts from CODE 0 at 0 dB,
-       so a load that drifted up is read with the least current.
+     - set LOCK, unless OVER or UNDER is set.
+
+While LOCK is high the search acts only on the second of two out-of-window
+dwells in a row, so comparator noise on a reading near an edge does not
+drop LOCK. A held state stays until its reading leaves the window. A load
+that drifts up inside the window therefore keeps its state, and the skin
+current can be up to the window's 4:1 above the least that would read,
+until the reading leaves the window or the controller pulses RSTN. There
+is no timed restart, because neither comparator can tell whether the next
+lower state would still read above VL, and a trial of it would make LOCK
+fall on a timer.
 
 Because every search climbs from the least state, the state it holds for a
 load is the same whether it came from reset, from a load step or from a
 mode change. A step in current is at most a factor of 2 and a step in gain
 2.51, both less than the window's 4, so the output enters the window from
-below and the amplifier never overloads. From reset the search takes at most
-eleven steps and a confirming dwell, 48 cycles. At the loads of the rows it
-takes 4 to 24 cycles (table below).
+below and the amplifier never overloads. For the loads of the specified
+ranges the search from reset ends at CODE 1 and 32 dB at most (100 Ohm in
+load mode), which takes five steps, the wait dwell and the confirming dwell,
+28 cycles. At the rows' loads it took 8.1 to 28.1 cycles at every corner
+(table below). A load that needed CODE 7 at 32 dB, which no load of either
+range does, would take eleven steps, 52 cycles.
 
 .. image:: plots/search_tissue_7071.png
 
-One search from reset at 7.07 kOhm in tissue mode, tt, from the sign-off run of commit 9ca167d
-(``channel_tissue``, schematic with the comparator extracted and the search logic co-simulated). The
-gain steps to 16 dB at CODE 0 and LOCK rises after the confirming dwell.
-The run ends 5.6 cycles after LOCK.
+One search from reset at 7.07 kOhm in tissue mode, tt, from the sign-off run
+of commit {{COMMIT}} (``channel_tissue``, the comparator, bias and current DAC
+extracted, the rest schematic, the search logic co-simulated). The search
+waits one dwell, the gain steps to 16 dB at CODE 0, and LOCK rises after
+the confirming dwell. The run ends 5.6 cycles after LOCK.
 
 Electrical characteristics
 --------------------------
 
 The worst figure of each row over the corners tt, ss_cold (ss, 1.62 V,
 -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
-resistors and capacitors), from the sign-off run of commit 9ca167d. The
+resistors and capacitors), from the sign-off run of commit {{COMMIT}}. The
 table is written by ``scripts/characteristics_table.py`` from that run's
-folder (``make datasheet-plots``).
+folders (``make datasheet-plots``), and its last column names the netlist
+of each figure. The bias and DAC rows and comparator_alone_trip come from
+the blocks' own configurations, on their extracted layouts alone.
 
 .. include:: characteristics_table.rst
 
@@ -215,66 +243,75 @@ Readout error against load
 
 .. image:: plots/readout_vs_load.png
 
-Points are the transistor runs at the rows' loads (schematic, comparator
-extracted) and lines the model across both ranges with the parameters that
-its bench measured at the same corner, both from the sign-off run of commit 9ca167d.
+Points are the transistor runs at the rows' loads (comparator, bias block
+and current DAC extracted, the rest schematic) and lines the model across
+both ranges with the parameters that its bench measured at the same corner,
+both from the sign-off run of commit {{COMMIT}}.
 
 Readout error budget
 --------------------
 
 The readout is divided by the nominal gain and current, and it is not
-trimmed, so the error of a part is the worst corner of the channel runs
-plus the spread that mismatch adds. Two blocks set that spread: the
+trimmed, so the error of a part is the channel's error at its corner plus
+the spread that mismatch adds there. Two blocks set that spread: the
 injector's current and the amplifier's gain at 32 dB. Their 3-sigma figures
-come from 30 fixed-seed samples each and are independent, so they add in
-root-sum-square, and the sum adds linearly to the worst corner.
+come from 30 fixed-seed samples each at the same corner and are
+independent, so they add in root-sum-square, and the sum adds linearly to
+the corner's worst channel run. The injector's figure is the end of its
+band (mean plus or minus 3 sigma) farther from zero, which keeps its mean
+in the sum.
 
 .. list-table::
    :header-rows: 1
 
-   * - Line
-     - Figure
-     - Run
-   * - worst corner of the channel runs (load mode, 100 Ohm, ss_cold)
-     - 1.47 %
-     - ``channel_load``, schematic with the comparator extracted
-   * - injector current, 3 sigma of 30 samples (tissue mode, CODE 0, at
-       the compliance extreme, tt); the samples' mean is -0.22 %
-     - 1.16 %
-     - ``injector``, schematic
-   * - amplifier gain at 32 dB, 3 sigma of 30 samples (tt)
-     - 0.63 %
-     - ``pga_gain``, schematic
-   * - mismatch, root-sum-square of the two lines above
-     - 1.32 %
-     -
-   * - total, worst corner plus mismatch
-     - 2.79 %
-     - against the specification's 5 %
+   * - Corner
+     - Worst channel run (load)
+     - Injector, 3 sigma band of 30 samples
+     - Gain at 32 dB, 3 sigma of 30 samples
+     - Mismatch, root-sum-square
+     - Budget
+   * - tt
+     - 1.03 % (100 Ohm, load mode)
+     - -0.52 to 0.57 %
+     - 0.53 %
+     - 0.78 %
+     - 1.82 %
+   * - ss_cold
+     - 1.34 % (100 Ohm, load mode)
+     - -0.80 to 0.60 %
+     - 0.54 %
+     - 0.97 %
+     - 2.31 %
+   * - ff_hot
+     - 0.87 % (100 Ohm, load mode)
+     - -0.33 to 0.57 %
+     - 0.53 %
+     - 0.78 %
+     - 1.65 %
 
-Taking the injector samples' largest excursion, -1.37 % with their mean,
-in place of their 3 sigma gives 2.98 %. The model's draw of 10,000 parts
-with the same sigmas at each corner (``model``) has every part within 5 %,
-the worst at 3.09 % (ss_cold).
-
-The DAC's switched unit groups are simulated as one instance of k units,
-whose mismatch the kit draws once with its sigma divided by sqrt(k). The
-statistics are those of k separate units, but the draws differ, and the
-injector's 3 sigma went from 0.92 % with separate units to 1.16 % with
-the groups, on the same seed.
+The channel runs are ``channel_tissue`` and ``channel_load``, the injector
+``injector`` with the tissue-mode CODE 0 current at the compliance extreme,
+all with the comparator, bias block and current DAC extracted, and the
+gain ``pga_gain`` on the amplifier's schematic, in the sign-off run of
+commit {{COMMIT}}. Every corner stays within the specification's 5 %, and
+tt and ff_hot within the 2 % stretch row, which ss_cold misses by 0.31
+points once mismatch is added. The model's draw of 10,000 parts at each
+corner from its own samples (``model``) gives {{YIELD}}.
 
 Amplifier
 ---------
 
 .. image:: plots/pga_loop.png
 
-The differential loop gain of the amplifier at each gain step at tt (schematic,
-``pga_loop``, the sign-off run of commit 9ca167d). The phase margin is least at 0 dB and ff_hot.
+The differential loop gain of the amplifier at each gain step at tt
+(``pga_loop``, bias block extracted, the amplifier schematic, the sign-off
+run of commit {{COMMIT}}). The phase margin is least at 0 dB and ff_hot.
 
 .. image:: plots/pga_noise.png
 
-The amplifier's input-referred noise at 32 dB at ss and 85 C (schematic,
-``pga_noise``, .noise, the sign-off run of commit 9ca167d).
+The amplifier's input-referred noise at 32 dB at ss and 85 C
+(``pga_noise``, .noise, bias block extracted, the amplifier schematic, the
+sign-off run of commit {{COMMIT}}).
 
 Comparator
 ----------
@@ -282,26 +319,60 @@ Comparator
 .. image:: plots/comparator_offset.png
 
 The input offset of the 30 fixed-seed samples of ``comparator_offset`` at
-tt, on the extracted layout (the sign-off run of commit 9ca167d).
+tt, with the comparator and the bias block extracted (the sign-off run of
+commit {{COMMIT}}). The row now samples tt, ss_cold and ff_hot, and the
+largest sigma was at ff_hot.
 
 .. image:: plots/comparator_layout.png
 
 The comparator is drawn in Magic by ``layout/comparator.tcl`` with the
-kit's device generators. Each input device is eight 15 um fingers in two
+kit's device generators and the procedures it shares with the other drawn
+blocks (``layout/common.tcl``). Each input device is eight 15 um fingers in two
 rows of sixteen, with a dummy at each end, placed so that the four devices
 share one centroid. The loads are eight 62.5 um units of the 1.41 um
 res_high_po each, interleaved with dummies at both ends, the two MIM load
 capacitors are mirror images, and the StrongARM core is mirrored about one
 axis. The cell is 82.2 um by 212.3 um (17,482 um2). It passes DRC in Magic
 and KLayout with no error and matches its schematic in Netgen (55 devices,
-9 ports). The picture is made by ``make layout-plot``.
+9 ports). The picture is made by ``make layout-plot``, and each drawn
+block's script also writes its LEF abstract, which sign-off's ``lef``
+check passes.
+
+Injector layout
+---------------
+
+.. image:: plots/bias_layout.png
+
+The bias block (``layout/bias.tcl``) is 410.3 um by 48.0 um (19,692 um2).
+Each NMOS mirror device is four 15/15 units, two in parallel in series
+with two, and the IREF diode and the four outputs sit in one
+common-centroid row of twenty units with a dummy at each end, the diode and
+the DAC's reference output side by side at the centre. The PMOS
+turn-around diode and its three outputs are four 12.5/2 units each in a
+second common-centroid row, and the cascodes sit beside their rows. It
+passes DRC in Magic and KLayout and matches its schematic (23 devices,
+9 ports).
+
+.. image:: plots/current_dac_layout.png
+
+The current DAC (``layout/current_dac.tcl``) is 344.5 um by 456.0 um
+(157,078 um2). Its 35 source units are a five by seven array inside a ring
+of dummy units, with the turn-around unit at the centre, the two reference
+units beside it, and every bit cell's units spread about the centre so
+that each whole cell shares the array's centroid. The 33 sink units are one
+row in a ring of dummies, centred on the sink diode. The selects, the sink
+switches and the cascode bias sit in two rows below. It passes DRC in
+Magic and KLayout and matches its schematic (250 devices, 9 ports). Each
+source unit carries two 27/18 lvt mirror devices in series (972 um2) for
+its matching at every corner, and those set the block's area.
 
 Power
 -----
 
 The channel draws 547.4 uW at tt excluding the load current, against the
 specification's 600 uW (``channel_tissue`` and ``channel_load`` at every
-load, schematic with the comparator extracted, the sign-off run of commit 9ca167d). The split by block
+load, the comparator, bias block and current DAC extracted, the rest
+schematic, the sign-off run of commit {{COMMIT}}). The split by block
 below comes from the bias currents of the schematics at tt, not from a
 measurement, and its sum is within 1 % of the measured total.
 
@@ -337,12 +408,16 @@ measurement, and its sum is within 1 % of the measured total.
 Area
 ----
 
-The comparator's area is that of its drawn layout. The other blocks are not
-drawn, so their areas are estimates: twice the sum of their devices' gate,
-resistor body and capacitor areas (``scripts/device_area.py`` on the
-schematics), which leaves room for dummies, guard rings and wiring. The
-search logic's area is the routed result of the stock flow
-(``search_flow``, the sign-off run of commit 9ca167d).
+The comparator's, the bias block's and the current DAC's areas are those
+of their drawn layouts. The other blocks are not drawn, so their areas are
+estimates: twice the sum of their devices' gate, resistor body and
+capacitor areas (``scripts/device_area.py`` on the schematics), which
+leaves room for dummies, guard rings and wiring. The drawn blocks came to
+3.9 (bias), 4.4 (current DAC) and 5.3 (comparator) times their device area
+with their wiring channels and dummy rings, so the estimates of the other
+blocks are likely low. The search logic's
+area is the routed result of the stock flow (``search_flow``, the sign-off
+run of commit {{COMMIT}}).
 
 .. list-table::
    :header-rows: 1
@@ -364,13 +439,13 @@ search logic's area is the routed result of the stock flow
      - 32,600
      - estimate
    * - current_dac
-     - 8,228
-     - 16,500
-     - estimate
+     - 35,530
+     - 157,078
+     - drawn layout
    * - bias
-     - 2,532
-     - 5,100
-     - estimate
+     - 5,032
+     - 19,692
+     - drawn layout
    * - references
      - 2,160
      - 4,300
@@ -380,13 +455,13 @@ search logic's area is the routed result of the stock flow
      - 1,000
      - estimate, set by wiring
    * - search logic
-     - 1,932 of cells
-     - 5,600 (74.8 um by 74.8 um)
+     - 1,640 of cells
+     - 4,800 (69.0 um by 69.0 um)
      - routed by the stock flow
    * - total
      -
-     - about 0.13 mm2
-     - estimate
+     - about 0.28 mm2
+     - drawn and estimated
 
 Search logic
 ------------
@@ -398,21 +473,24 @@ in every channel run. Its own checks are these:
    :header-rows: 1
 
    * - Check
-     - Result (the sign-off run of commit 9ca167d)
+     - Result (the sign-off run of commit {{COMMIT}})
    * - Reset test in Icarus, unknown outputs after reset
      - 0 unknown outputs over 165 samples
    * - cocotb bench around the model (``search_bench``): the six loads of
-       the rows, five fixed-seed loads a range, load steps, open and shorted
+       the rows, six fixed-seed loads a range, load steps, open and shorted
        electrodes, MODE changes during the search and during LOCK, reset
-       during the search, and strobe sampling
-     - 7 tests, 75 cases, 302 checks, 0 failed
+       during the search, strobe sampling, searches from a full-scale
+       filter 2 % either side of VL and above VH at each corner's filter
+       time constant, 40-dwell holds at every state the range ends reach,
+       and single and double dwells outside the window while locked
+     - 10 tests, 221 cases, 1,218 checks, 0 failed
    * - Stock OpenROAD flow for sky130hd (``search_flow``), routed, slow
        (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 %
        derate
-     - 197 cells, 0 routing, antenna and KLayout DRC violations; setup slack 4,997.6 ns (slow), hold slack 0.14 ns (fast)
+     - 170 cells, 0 routing, antenna and KLayout DRC violations; setup slack 4,997.4 ns (slow), hold slack 0.145 ns (fast)
 
 The clock is 20 kHz. HI and LO come from the comparators after a rising
 edge of STB and are sampled at the next clock edge, MODE passes a
-two-stage synchroniser, and RSTN is released by the host away from a clock
+two-stage synchroniser whose third stage drives the DAC's mode, and RSTN is released by the host away from a clock
 edge, so the constraints bound these inputs' paths rather than timing them
 against the clock.

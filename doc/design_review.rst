@@ -221,3 +221,122 @@ them:
        1.0 point.
      - The ``amplifier_share`` bench (printed, no row) and the readout
        rows.
+
+Review of the finished channel
+------------------------------
+
+The signed-off channel was run on cases that no bench named, and the plan
+beyond the specification was read against it. The findings below are
+covered here. R21, the quadrature reading's ripple, comes with that reading
+and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - Load mode at ss_cold, a load 2 % below VL at CODE 0 and 0 dB. The
+       filter was still falling from the power-up state at the first
+       decision, LOCK rose on a reading 13 % high and fell a dwell later.
+     - serious
+     - After every restart the search waits one whole dwell before it
+       decides (R23).
+     - ``channel_restart`` at ss_cold with the filter precharged to full
+       scale, both modes, loads 2 % below VL at 0 dB, 2 % above VL at
+       8 dB and 2 % above VH at 0 dB (rows restart_lock_rises,
+       restart_lock_falls, restart_lock, restart_gain, restart_code,
+       restart_over_lock, restart_over). The same cases at tt, ss_cold and
+       ff_hot in the cocotb bench (``restarts_at_corners``).
+   * - R17
+     - At a steady 100 Ohm in load mode (CODE 1, 32 dB) every 32nd hold
+       restarted the search, so LOCK was low 16 % of the time.
+     - serious
+     - The timed restart is gone. A held state stays until its reading
+       leaves the window.
+     - Rows lock_falls_tissue and lock_falls_load at every load and
+       corner, and hold_dwells, 40 dwells at 100 Ohm in load mode at tt
+       on transistors (``channel_load``). The cocotb bench holds 40 dwells
+       at every state the range ends reach (``steady_holds``). The model's
+       ``lock_loss_per_hour`` counts every fall.
+   * - R18
+     - Mismatch was judged at tt only. At ss_cold the injector's 3 sigma
+       was -1.89 % against 1.5 %, and the model drew its parts from sigmas
+       typed in at tt with one current scale for every code.
+     - serious
+     - The bias mirrors and the DAC units are longer, each as two devices
+       in series. The model takes its sigmas from 30 samples simulated in
+       its own command at its corner, and draws each DAC bit cell.
+     - Rows injector_mismatch, pga_gain_mismatch and comparator_offset at
+       tt, ss_cold and ff_hot, bias_reference_mismatch and
+       dac_unit_mismatch on the extracted blocks, and the model's
+       figures (``model``).
+   * - R19
+     - The search time was stated for every load, the channel plot said
+       schematic with the comparator extracted, and the ripple of one
+       sample reached 23 % of the mean at ss_cold.
+     - minor
+     - The datasheet states the search time for the row loads with the
+       wait dwell, every plot and table names its extracted blocks, and
+       the ripple figure is the worst over the model's mismatch samples.
+     - The datasheet, ``make channel``, and the model's
+       ``worst_ripple_pct``.
+   * - R20
+     - MODE reached the current DAC straight from the pin, 100 to 150 us
+       before the logic dropped LOCK, so a change at 32 dB clipped the
+       amplifier while LOCK was high. The quadrature half of the finding
+       comes with that reading.
+     - serious
+     - The DAC takes ``dac_mode``, the synchroniser's last stage, which
+       changes on the edge on which the restart drops LOCK.
+     - The directed test and the cocotb bench (LOCK low from the edge on
+       which the DAC mode changes, and the DAC mode never changes under
+       LOCK), ``search_smoke`` and every channel run.
+   * - R22
+     - A trial of the next lower state would make LOCK fall on a timer,
+       and a reading within 2 mV of VL would lose LOCK on comparator noise.
+     - serious
+     - No trial. While LOCK is high the search steps only after two
+       out-of-window dwells in a row.
+     - The cocotb bench (``single_dwells_outside``: one dwell outside keeps
+       state and LOCK, two in a row step) and the directed test.
+   * - R23
+     - The first decision after a restart came 600 to 650 us after it, with
+       the output still 1.3 to 1.8 % low, so a reading just above VH held
+       and LOCK rose for a dwell before OVER.
+     - serious
+     - The wait dwell of R16 puts the first decision eight cycles after the
+       restart, 10 filter time constants at ss_cold.
+     - As R16, and rows settle_tissue and settle_load, which now count the
+       wait dwell (at most 28 cycles at the rows' loads).
+   * - R24
+     - Extracted blocks slow every channel run, which no run had measured.
+     - minor
+     - Each drawn block was timed in one extracted channel run before its
+       layout key went in (table below).
+     - ``channel_tissue`` at 1 kOhm, tt, one run each.
+
+The timing runs were ``signoff sim`` of ``channel_tissue`` at 1 kOhm and tt
+on this machine, each beside one other run of the same length:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks extracted
+     - Run time
+   * - none (schematic)
+     - 1 min 30 s, and 1 min 43 s in the second pair
+   * - comparator and bias
+     - 1 min 39 s, against 1 min 30 s
+   * - comparator, bias and current_dac
+     - 3 min 27 s, against 1 min 43 s
+   * - comparator, bias and current_dac, with KLU
+     - 2 min 41 s
+
+The DAC's 506 extracted devices (250 that LVS matches, the rest its dummies) and 1,259 wiring
+capacitors doubled the run. KLU, which gives the same figures, takes back
+a fifth of it, and it is now the channel runs' solver.

@@ -29,8 +29,40 @@ Search logic
   the least either way. Fix: a reading above the window, and the periodic
   retry above CODE 0, restart the search from CODE 0 at 0 dB.
 
+- **Output bits after the DAC mode output.** The co-simulated output
+  vector grew by ``dac_mode``, which is now its most significant bit, so
+  every deck lists the nets from ``dac_mode`` down to ``ph``.
+- **LOCK on a falling reading after reset.** At ss_cold, with the filter
+  at full scale at reset release, a load 2 % below VL at 0 dB read inside
+  the window at the first decision, LOCK rose, fell a dwell later, and the
+  run ended 48 % off (``channel_restart``, old logic, schematic). Fix: after
+  every restart the search waits one whole dwell and decides nothing, so
+  its first decision comes eight cycles after the restart. The same run now
+  locks once at 8 dB and reads 0.07 %.
+- **The cocotb bench missed the two-dwell rule.** A copy of the logic
+  without the rule passed, because a steady noiseless load never gives a
+  single out-of-window dwell. Fix: the test ``single_dwells_outside``
+  steps the load out of the window for one dwell and for two, and the copy
+  now fails 24 checks.
+
 Benches
 -------
+
+- **ngspice's .if stopped the channel deck.** Any ``.if`` block in the
+  channel deck ended in a fatal error with no message, although the same
+  construct ran in a small deck. Fix: the filter precharge is two
+  B-sources scaled by ``precharge`` and switched off by a PWL at reset
+  release, which carry no current when it is 0.
+- **No sum() in the control language.** Fix: LOCK edges are counted as
+  the mean of the edge vector times its length, rounded.
+- **A stacked DAC found a dead operating point.** Behind an ideal 10 uA
+  source the DAC bench settled with IB at -4.9 MV and no current in the
+  reference. Fix: a ``.nodeset`` of IB one volt below VDD and the same
+  operating-point check that the injector bench has.
+- **Layout and sign-off run together.** A sign-off run failed with no GDS,
+  because ``make layout-plot`` was redrawing the layout while it read it.
+  The drawing scripts delete their old GDS first, so a layout build and a
+  run that reads the layout must not overlap.
 
 - **Control blocks that printed nothing.** ``{vdd}`` is not expanded
   inside ``.control``, and ``>`` there redirects output to a file. Fix:
@@ -108,6 +140,26 @@ Demodulator
 
 Injector and common-mode loop
 -----------------------------
+
+- **Injector mismatch at ss_cold.** The tissue-mode CODE 0 skin current
+  read a mean of -0.50 % and a sigma of 0.465 % over 30 samples at ss_cold,
+  -1.89 % at 3 sigma against the row's 1.5 % (``injector``, schematic).
+  The bias block's IBN3 against IREF had a sigma of 0.19 % and the DAC's
+  unit against IB 0.40 %. At a fixed W/L and current the mismatch falls
+  only with L, and the kit's models end at L = 20 um. Fix: each bias mirror
+  device is two 30/15 halves in series, which act as one 30/30 device
+  (0.12 % extracted), and each DAC unit's mirror two 27/18 lvt devices in
+  series (0.17 % extracted). A regular-threshold PMOS unit would match
+  better, but its 1.14 V threshold at ss_cold left IB at 0.06 V.
+- **DAC mirror stack at the edge of saturation.** With the longer stack the
+  mirror device had 7 mV of margin at the compliance extreme at ss_cold.
+  Fix: the cascode bias diode XMB1 is 12 um long instead of 10, which
+  gives 44 mV on the mirror and 168 mV on the cascode. At 18 um the cascode
+  margin fell to 67 mV in tissue mode, too little for load mode at CODE 7.
+- **The DAC's units shared one mismatch draw.** The switched units of a
+  group were one instance of k units, which the kit draws once, so the
+  model could not draw each cell on its own. Fix: every unit is its own
+  instance, as it is drawn.
 
 - **Common-mode amplifier tail in triode.** The input pair at W/L 1/4 took
   the whole headroom above VMID, so the tail ran at 1.4 to 3.7 uA instead

@@ -59,27 +59,29 @@ set p_start [expr {$x_spines - 2.0 - $p_mirror_width - 2.0 - $p_cascodes_width}]
 lassign [lay_out $p_start 1.0 $p_mirror] p_mirror_placed p_mirror_end
 lassign [lay_out [expr {$p_mirror_end + 2.0}] 1.0 $p_cascodes] p_cascodes_placed
 
-# NMOS ROW
-# The middle nets stay under the mirror row, so each shares its track with
-# a cascode drain, which only runs from the spines to the right.
+# ROWS
+# A mirror row and its cascodes share one channel below and one gate track
+# above, with tap rows under and over them. Returns the row's left and right
+# edges and its top tap.
+proc mirror_row {name y sd_nets gate height tap_net kind mirror cascodes} {
+    channel ${name}_sd [expr {$y - 1.6}] -1 $sd_nets
+    channel ${name}_gate [expr {$y + $height + 1.6}] 1 [list $gate]
+    set top_tap [expr {$y + $height + 0.85}]
+    lassign [device_row $y $mirror ${name}_sd ${name}_gate $tap_net $top_tap] x_low
+    lassign [device_row $y $cascodes ${name}_sd ${name}_gate $tap_net $top_tap] x_cascode_low x_high
+    tap_rows $kind $x_low $x_high $y $top_tap
+    return [list $x_low $x_high $top_tap]
+}
+
+# The middle nets stay under the NMOS mirror row, so each shares its track
+# with a cascode drain, which only runs from the spines to the right.
 set n_sd_nets {VSS n0m|IREF n1m|IBN1 n2m|IBN2 n3m|IBN3 n4m|pg n0 n1 n2 n3 n4}
 set y_n [expr {1.0 + 1.6 + ([llength $n_sd_nets] - 1) * $track_pitch}]
-channel n_sd [expr {$y_n - 1.6}] -1 $n_sd_nets
-channel n_gate [expr {$y_n + $n_unit + 1.6}] 1 {IREF}
-set n_top_tap [expr {$y_n + $n_unit + 0.85}]
-lassign [device_row $y_n $n_mirror_placed n_sd n_gate VSS $n_top_tap] x_low
-lassign [device_row $y_n $n_cascodes_placed n_sd n_gate VSS $n_top_tap] x_cascode_low x_high
-tap_rows p $x_low $x_high $y_n $n_top_tap
+mirror_row n $y_n $n_sd_nets IREF $n_unit VSS p $n_mirror_placed $n_cascodes_placed
 
-# PMOS ROW
 set p_sd_nets {VDD p0 p1 p2 p3 pg IBP1 IBP2 IBP3}
 set y_p [expr {[channel_edge n_gate] + 1.0 + 1.6 + ([llength $p_sd_nets] - 1) * $track_pitch}]
-channel p_sd [expr {$y_p - 1.6}] -1 $p_sd_nets
-channel p_gate [expr {$y_p + $p_unit + 1.6}] 1 {pg}
-set p_top_tap [expr {$y_p + $p_unit + 0.85}]
-lassign [device_row $y_p $p_mirror_placed p_sd p_gate VDD $p_top_tap] x_low
-lassign [device_row $y_p $p_cascodes_placed p_sd p_gate VDD $p_top_tap] x_cascode_low x_high
-tap_rows n $x_low $x_high $y_p $p_top_tap
+lassign [mirror_row p $y_p $p_sd_nets pg $p_unit VDD n $p_mirror_placed $p_cascodes_placed] x_low x_high p_top_tap
 rect nwell [expr {$x_low - 1.2}] [expr {$y_p - 1.3}] [expr {$x_high + 1.2}] [expr {$p_top_tap + 0.5}]
 
 # TRACKS, SPINES AND PORTS

@@ -193,18 +193,23 @@ def params_from_dict(data):
     )
 
 
-def load_params(path):
+def read_json_file(path, kind, parse):
+    """parse() of a JSON file, every failure a ParamError that names the file."""
     try:
         with open(path) as handle:
             data = json.load(handle)
     except FileNotFoundError:
-        raise ParamError(f"parameter file {path} does not exist") from None
+        raise ParamError(f"{kind} file {path} does not exist") from None
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ParamError(f"parameter file {path} is not valid JSON: {error}") from None
+        raise ParamError(f"{kind} file {path} is not valid JSON: {error}") from None
     try:
-        return params_from_dict(data)
+        return parse(data)
     except ParamError as error:
-        raise ParamError(f"parameter file {path}: {error}") from None
+        raise ParamError(f"{kind} file {path}: {error}") from None
+
+
+def load_params(path):
+    return read_json_file(path, "parameter", params_from_dict)
 
 
 def save_params(params, path):

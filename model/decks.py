@@ -90,9 +90,8 @@ def text(lines):
 DELAY_HZ = 10e3
 def pga_deck(setup, delay=True, offset=False):
     lines = opening("amplifier gain at every step", setup, parents=("pga",))
-    lines += [".param step=0", *supply(),
-              "Xbias vdd 0 iref ib1 ib2 vdd 0 0 0 bias"]
-    lines += [f"Vg{index} g{index} 0 {{(step == {index}) ? vdd : 0}}" for index in GAIN_STEPS]
+    lines += [*supply(), "Xbias vdd 0 iref ib1 ib2 vdd 0 0 0 bias"]
+    lines += [f"Vg{index} g{index} 0 dc 0" for index in GAIN_STEPS]
     lines += ["Vsignal sig_p sig_n dc 0 ac 1",
               "Rhold_p sig_p sig_cm 100meg",
               "Rhold_n sig_n sig_cm 100meg",
@@ -106,9 +105,11 @@ def pga_deck(setup, delay=True, offset=False):
               "Xdem vdd 0 vdd amp_p amp_n dem_p dem_n demodulator"]
     ratio = "(v(amp_p) - v(amp_n))/(v(elp) - v(eln))"
     body = []
+    # The selects are altered in place, because a reset parses the circuit
+    # again, which took most of a sample's time.
     for step in GAIN_STEPS:
-        body += [f"alterparam step = {step}", "reset", "destroy all",
-                 "ac lin 1 100 100",
+        body += [f"alter vg{index} dc = {setup.vdd if index == step else 0:g}" for index in GAIN_STEPS]
+        body += ["ac lin 1 100 100",
                  f"let ratio = {ratio}",
                  *report(f"pga_gain_{step}", "mag(ratio)")]
         if delay:
@@ -136,14 +137,14 @@ def injector_points():
 
 def injector_deck(setup):
     lines = opening("injector current at every code", setup, parents=("pga", "channel"))
-    lines += [".param mode=0 b0=0 b1=0 b2=0 rload=100", *supply()]
-    lines += driven("mode", "{mode*vdd}")
+    lines += supply()
+    lines += driven("mode", "dc 0")
     lines += driven("ph", "{vdd}") + driven("byp", "0") + driven("stb", "0")
-    lines += [line for bit in range(3) for line in driven(f"c{bit}", f"{{b{bit}*vdd}}")]
+    lines += [line for bit in range(3) for line in driven(f"c{bit}", "dc 0")]
     lines += gain_pins(0)
     lines += channel_instance()
     lines += ["Vsense elp skin_p 0",
-              "Rskin skin_p eln {rload}",
+              f"Rskin skin_p eln {LOW_LOAD_OHM:g}",
               "Celp elp 0 2p",
               "Celn eln 0 2p"]
 
@@ -156,9 +157,9 @@ def injector_deck(setup):
     body = []
     for mode, code, place, load in injector_points():
         name = f"current_{MODES[mode]}_{code}_{place}_ua"
-        bits = [f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(3)]
-        body += [f"alterparam mode = {mode}", *bits,
-                 f"alterparam rload = {load:.6g}", "reset", "destroy all",
+        bits = [f"alter vc{bit} dc = {setup.vdd * ((code >> bit) & 1):g}" for bit in range(3)]
+        body += [f"alter vmode dc = {setup.vdd * mode:g}", *bits,
+                 f"alter rskin = {load:.6g}", "destroy all",
                  "setplot const", "let settled_v = 0", "op",
                  "let settled_v = v(settled)",
                  "if settled_v > 0.5",
@@ -175,20 +176,20 @@ def injector_deck(setup):
 # of the source current are read at the codes that enable one cell more.
 def dac_cell_deck(setup, codes):
     lines = opening("source current at the codes of single cells", setup)
-    lines += [".param mode=0 b0=0 b1=0 b2=0", *supply(),
+    lines += [*supply(),
               "Xbias vdd 0 iref ib1 ib2 ib_dac 0 0 0 bias",
               "Vib1 ib1 0 {vdd/2}",
               "Vib2 ib2 0 {vdd/2}"]
-    lines += driven("mode", "{mode*vdd}")
-    lines += [line for bit in range(3) for line in driven(f"c{bit}", f"{{b{bit}*vdd}}")]
+    lines += driven("mode", "dc 0")
+    lines += [line for bit in range(3) for line in driven(f"c{bit}", "dc 0")]
     lines += ["Xdac vdd 0 ib_dac mode c0 c1 c2 src snk current_dac",
               "Vsrc src 0 {vdd/2 + 10m}",
               "Vsnk snk 0 {vdd/2 - 10m}"]
     body = []
     for mode in range(len(MODES)):
         for code in codes:
-            bits = [f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(3)]
-            body += [f"alterparam mode = {mode}", *bits, "reset", "destroy all", "op",
+            bits = [f"alter vc{bit} dc = {setup.vdd * ((code >> bit) & 1):g}" for bit in range(3)]
+            body += [f"alter vmode dc = {setup.vdd * mode:g}", *bits, "op",
                      *report(f"cell_{MODES[mode]}_{code}_ua", "1e6*i(vsrc)")]
     return text(lines + control(body))
 
@@ -376,7 +377,7 @@ def channel_deck(setup, load_ohm, mode, code, step):
     nominal = nominal_current_a(mode, code) * 10 ** (0.4 * step)
     lines = opening(f"channel held at {load_ohm:g} Ohm, {MODES[mode]} mode, CODE {code}, step {step}",
                     setup, parents=("pga", "channel"))
-    lines += [f".param rload={load_ohm:g}", *supply()]
+    lines += [f".param rload={load_ohm:g}", *supply(), ".option klu"]
     lines += driven("mode", "{vdd}" if mode else "0")
     lines += driven("ph", phase_source()) + driven("stb", strobe_source()) + driven("byp", "0")
     lines += [line for bit in range(3)

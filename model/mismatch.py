@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .channel import CHOP_PERIOD_S, MODES, Channel, Comparator, ParamError, nominal_current_a
+from .channel import (CHOP_PERIOD_S, MODES, Channel, Comparator, ParamError, nominal_current_a,
+                      read_json_file)
 
 SAMPLES = 30
 GAIN_STEPS = 5
@@ -115,16 +116,7 @@ def save_samples(samples, path):
 
 
 def load_samples(path):
-    try:
-        data = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise ParamError(f"sample file {path} does not exist") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ParamError(f"sample file {path} is not valid JSON: {error}") from None
-    try:
-        return samples_from_dict(data)
-    except ParamError as error:
-        raise ParamError(f"sample file {path}: {error}") from None
+    return read_json_file(path, "sample", samples_from_dict)
 
 
 # PARTS

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the datasheet's table of characteristics from one sign-off run folder."""
+"""Write the datasheet's table of characteristics from the sign-off run folders."""
 
 import argparse
 import csv
@@ -9,48 +9,110 @@ import sys
 import tomllib
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-CONFIGS = ["signoff/hiprange_sense.limits.toml", "signoff/hiprange_sense.toml"]
+CHANNEL = "hiprange_sense"
+CONFIGS = {
+    CHANNEL: ["signoff/hiprange_sense.limits.toml", "signoff/hiprange_sense.toml"],
+    "comparator": ["signoff/comparator.toml"],
+    "bias": ["signoff/bias.toml"],
+    "current_dac": ["signoff/current_dac.toml"],
+}
 
-# Rows of the table, in order, with the netlist each figure comes from.
+# Rows of the table, in order, with the configuration that holds each.
 ROWS = [
-    ("readout_tissue", "schematic, comparator extracted"),
-    ("readout_load", "schematic, comparator extracted"),
-    ("settle_tissue", "schematic, comparator extracted"),
-    ("settle_load", "schematic, comparator extracted"),
-    ("power_tissue", "schematic, comparator extracted"),
-    ("power_load", "schematic, comparator extracted"),
-    ("offset_readout", "schematic, comparator extracted"),
-    ("reset_current", "schematic, comparator extracted"),
-    ("injector_error", "schematic"),
-    ("injector_mismatch", "schematic"),
-    ("pga_noise", "schematic"),
-    ("pga_phase_margin", "schematic"),
-    ("pga_gain_mismatch", "schematic"),
-    ("pga_tail_margin", "schematic"),
-    ("cm_phase_margin", "schematic, comparator extracted"),
-    ("cm_startup", "schematic, comparator extracted"),
-    ("cm_tail_margin", "schematic, comparator extracted"),
-    ("comparator_offset", "extracted layout"),
-    ("comparator_noise", "extracted layout"),
-    ("comparator_trip_vl", "extracted layout"),
-    ("comparator_trip_vh", "extracted layout"),
-    ("model_agreement", "model against transistors"),
-    ("model_readout", "model"),
+    (CHANNEL, "readout_tissue"),
+    (CHANNEL, "readout_load"),
+    (CHANNEL, "settle_tissue"),
+    (CHANNEL, "settle_load"),
+    (CHANNEL, "power_tissue"),
+    (CHANNEL, "power_load"),
+    (CHANNEL, "lock_falls_tissue"),
+    (CHANNEL, "lock_falls_load"),
+    (CHANNEL, "hold_dwells"),
+    (CHANNEL, "restart_lock_rises"),
+    (CHANNEL, "restart_lock_falls"),
+    (CHANNEL, "restart_over_lock"),
+    (CHANNEL, "offset_readout"),
+    (CHANNEL, "reset_current"),
+    (CHANNEL, "injector_error"),
+    (CHANNEL, "injector_mismatch"),
+    ("bias", "bias_output_error"),
+    ("bias", "bias_reference_mismatch"),
+    ("current_dac", "dac_current_error"),
+    ("current_dac", "dac_unit_mismatch"),
+    (CHANNEL, "pga_noise"),
+    (CHANNEL, "pga_phase_margin"),
+    (CHANNEL, "pga_gain_mismatch"),
+    (CHANNEL, "pga_tail_margin"),
+    (CHANNEL, "cm_phase_margin"),
+    (CHANNEL, "cm_startup"),
+    (CHANNEL, "cm_tail_margin"),
+    (CHANNEL, "comparator_offset"),
+    (CHANNEL, "comparator_noise"),
+    (CHANNEL, "comparator_trip_vl"),
+    (CHANNEL, "comparator_trip_vh"),
+    ("comparator", "comparator_alone_trip"),
+    (CHANNEL, "model_agreement"),
+    (CHANNEL, "model_readout"),
 ]
 
+# The decks include the analog top and the amplifier, whose leaves signoff
+# supplies. The amplifier's string lives in pga.spice and is a schematic.
+PARENTS = {"channel": ["pga"], "pga": ["pga_ota", "pga"]}
+COMMAND_SOURCES = {"model": "model, parameters from transistors"}
 
-def limits():
-    specs = {}
-    for path in CONFIGS:
+
+def load(paths):
+    merged = {"spec": [], "bench": [], "cell": [], "library": None}
+    for path in paths:
         with open(path, "rb") as handle:
-            for spec in tomllib.load(handle).get("spec", []):
-                specs[spec["name"]] = spec
-    return specs
+            data = tomllib.load(handle)
+        for key in ("spec", "bench", "cell"):
+            merged[key] += data.get(key, [])
+        merged["library"] = data.get("library", merged["library"])
+    return merged
 
 
-def values(run):
+def deck_blocks(deck, leaves):
+    with open(deck) as handle:
+        names = re.findall(r"^\.include\s+\.\./spice/(\w+)\.spice", handle.read(), re.MULTILINE)
+    blocks = []
+    for name in names:
+        if name == "channel":
+            blocks += leaves
+        blocks += PARENTS.get(name, [name])
+    return sorted(set(blocks))
+
+
+def source_text(blocks, drawn):
+    extracted = [block for block in blocks if block in drawn]
+    if not extracted:
+        return "schematic"
+    if len(extracted) == len(blocks):
+        return "extracted layout"
+    listed = ", ".join(extracted[:-1]) + " and " + extracted[-1] if len(extracted) > 1 else extracted[0]
+    return f"{listed} extracted, the rest schematic"
+
+
+def sources(config):
+    """The netlist each bench of the channel's configuration simulates, in words."""
+    leaves = config["library"]["cells"]
+    drawn = {cell["name"] for cell in config["cell"] if cell.get("layout")}
+    words = {}
+    for bench in config["bench"]:
+        if "deck" in bench:
+            words[bench["name"]] = source_text(deck_blocks(bench["deck"], leaves), drawn)
+        elif bench["name"] in COMMAND_SOURCES:
+            extracted = source_text(sorted(leaves + ["pga"]), drawn)
+            words[bench["name"]] = f"{COMMAND_SOURCES[bench['name']]} ({extracted})"
+    return words
+
+
+def values(folder):
     found = {}
-    with open(os.path.join(run, "spec", "values.csv")) as handle:
+    path = os.path.join(folder, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise SystemExit(f"no table of values at {path}")
+    with open(path) as handle:
         for entry in csv.DictReader(handle):
             corner = re.split(r"[ ,]", entry["where"])[0]
             found.setdefault(entry["row"], []).append((corner, float(entry["value"]), entry["unit"]))
@@ -81,8 +143,12 @@ def main():
     parser.add_argument("label", help="the run's name")
     args = parser.parse_args()
 
-    specs = limits()
-    found = values(args.run)
+    configs = {name: load(paths) for name, paths in CONFIGS.items()}
+    folders = {name: args.run if name == CHANNEL else os.path.join(os.path.dirname(args.run.rstrip("/")), name)
+               for name in CONFIGS}
+    found = {name: values(folder) for name, folder in folders.items()}
+    words = sources(configs[CHANNEL])
+
     print(f".. Written by scripts/characteristics_table.py from {args.label}. Do not edit.")
     print()
     print(".. list-table::")
@@ -90,11 +156,15 @@ def main():
     print()
     for cell in ["Row", "Minimum", "Typical (tt)", "Maximum", "Unit", "Limit", "From"]:
         print(f"   {'*' if cell == 'Row' else ' '} - {cell}")
-    for name, source in ROWS:
-        spec = specs.get(name)
-        entries = found.get(name)
+    for config, name in ROWS:
+        spec = next((spec for spec in configs[config]["spec"] if spec["name"] == name), None)
+        entries = found[config].get(name)
         if spec is None or not entries:
-            raise SystemExit(f"row {name} has no limit or no value in {args.run}")
+            raise SystemExit(f"row {name} has no limit or no value in {folders[config]}")
+        bench = spec["figure"].split(".")[0]
+        source = "extracted layout" if config != CHANNEL else words.get(bench)
+        if source is None:
+            raise SystemExit(f"row {name}: no netlist known for bench {bench}")
         figures = [value for corner, value, unit in entries if corner in CORNERS]
         typical = [value for corner, value, unit in entries if corner == "tt"]
         unit = entries[0][2] or spec.get("unit", "")

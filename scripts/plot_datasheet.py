@@ -17,6 +17,10 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import model  # noqa: E402
+from characteristics_table import CHANNEL, CONFIGS, load, sources  # noqa: E402
+
+# The netlist each bench simulates, in words, for the titles.
+NETLISTS = sources(load(CONFIGS[CHANNEL]))
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:green"}
@@ -91,7 +95,8 @@ def plot_readout(run, label, path):
         axis.set_title(f"{MODE_NAMES[mode]} mode", fontsize=9)
     axes[0].set_ylabel("readout error (%)")
     axes[1].legend(fontsize=6)
-    figure.suptitle(f"Readout error against load, {label}", fontsize=9)
+    figure.suptitle(f"Readout error against load, {label}\n(transistors: {NETLISTS['channel_tissue']})",
+                    fontsize=9)
     save(figure, path)
 
 
@@ -106,7 +111,8 @@ def plot_loop(run, label, path):
     gain_axis.axhline(0, color="grey", linewidth=0.6)
     gain_axis.set_ylabel("loop gain (dB)")
     gain_axis.legend(fontsize=7)
-    gain_axis.set_title(f"Amplifier differential loop gain at tt, {label}", fontsize=9)
+    gain_axis.set_title(f"Amplifier differential loop gain at tt, {label}\n({NETLISTS['pga_loop']})",
+                        fontsize=9)
     phase_axis.set_ylabel("phase (deg)")
     phase_axis.set_xlabel("frequency (Hz)")
     save(figure, path)
@@ -124,8 +130,8 @@ def plot_noise(run, label, path):
     axis.axhline(40, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
-    axis.set_title(f"Amplifier input noise at 32 dB, {os.path.basename(folders[0])}, {label}",
-                   fontsize=9)
+    axis.set_title(f"Amplifier input noise at 32 dB, {os.path.basename(folders[0])}, {label}\n"
+                   f"({NETLISTS['pga_noise']})", fontsize=9)
     save(figure, path)
 
 
@@ -144,7 +150,7 @@ def plot_offset(run, label, path):
     axis.set_xlabel("input offset (mV)")
     axis.set_ylabel("samples")
     axis.set_title(f"Comparator offset, {len(offsets)} samples at tt, sigma "
-                   f"{np.std(offsets, ddof=1):.2f} mV, {label}", fontsize=9)
+                   f"{np.std(offsets, ddof=1):.2f} mV, {label}\n({NETLISTS['comparator_offset']})", fontsize=9)
     save(figure, path)
 
 

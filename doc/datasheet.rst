@@ -11,7 +11,7 @@ divided by the nominal gain and current, and it is not trimmed.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematic or the extracted layout. Unless a line says
-otherwise, the figures are from the sign-off run of commit {{COMMIT}} (``.ci/run``
+otherwise, the figures are from the sign-off run of commit 4707663 (``.ci/run``
 on a clean clone), in which the comparator, the bias block and the current
 DAC are simulated from their extracted layouts and every other block from
 its schematic with junction areas and estimated wire loads.
@@ -153,7 +153,7 @@ mode (the peak of the square current). The mean must be taken over whole
 chopping cycles, between rising edges of PH. The amplifier's offset,
 amplified and chopped by the demodulator, leaves a 5 kHz ripple on the
 output that cancels only over whole cycles. Over the model's 30 mismatch
-samples at each corner its half peak-to-peak reached {{RIPPLE}} of a reading
+samples at each corner its half peak-to-peak reached 59 % (tt, model run of 2026-12-23 on the schematic blocks) of a reading
 at VL at 32 dB (``model``, ``worst_ripple_pct``), so a single sample, or a
 sample at a strobe, is not a reading. Take the reading while LOCK is high,
 from the second chopping cycle after LOCK rises: over the 1 kOhm tissue run
@@ -220,7 +220,7 @@ range does, would take eleven steps, 52 cycles.
 .. image:: plots/search_tissue_7071.png
 
 One search from reset at 7.07 kOhm in tissue mode, tt, from the sign-off run
-of commit {{COMMIT}} (``channel_tissue``, the comparator, bias and current DAC
+of commit 4707663 (``channel_tissue``, the comparator, bias and current DAC
 extracted, the rest schematic, the search logic co-simulated). The search
 waits one dwell, the gain steps to 16 dB at CODE 0, and LOCK rises after
 the confirming dwell. The run ends 5.6 cycles after LOCK.
@@ -230,7 +230,7 @@ Electrical characteristics
 
 The worst figure of each row over the corners tt, ss_cold (ss, 1.62 V,
 -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
-resistors and capacitors), from the sign-off run of commit {{COMMIT}}. The
+resistors and capacitors), from the sign-off run of commit 4707663. The
 table is written by ``scripts/characteristics_table.py`` from that run's
 folders (``make datasheet-plots``), and its last column names the netlist
 of each figure. The bias and DAC rows and comparator_alone_trip come from
@@ -246,7 +246,7 @@ Readout error against load
 Points are the transistor runs at the rows' loads (comparator, bias block
 and current DAC extracted, the rest schematic) and lines the model across
 both ranges with the parameters that its bench measured at the same corner,
-both from the sign-off run of commit {{COMMIT}}.
+both from the sign-off run of commit 4707663.
 
 Readout error budget
 --------------------
@@ -293,10 +293,10 @@ The channel runs are ``channel_tissue`` and ``channel_load``, the injector
 ``injector`` with the tissue-mode CODE 0 current at the compliance extreme,
 all with the comparator, bias block and current DAC extracted, and the
 gain ``pga_gain`` on the amplifier's schematic, in the sign-off run of
-commit {{COMMIT}}. Every corner stays within the specification's 5 %, and
+commit 4707663. Every corner stays within the specification's 5 %, and
 tt and ff_hot within the 2 % stretch row, which ss_cold misses by 0.31
 points once mismatch is added. The model's draw of 10,000 parts at each
-corner from its own samples (``model``) gives {{YIELD}}.
+corner from its own samples (``model``) was not finished in the run of 4707663, because the model bench timed out there.
 
 Amplifier
 ---------
@@ -305,13 +305,13 @@ Amplifier
 
 The differential loop gain of the amplifier at each gain step at tt
 (``pga_loop``, bias block extracted, the amplifier schematic, the sign-off
-run of commit {{COMMIT}}). The phase margin is least at 0 dB and ff_hot.
+run of commit 4707663). The phase margin is least at 0 dB and ff_hot.
 
 .. image:: plots/pga_noise.png
 
 The amplifier's input-referred noise at 32 dB at ss and 85 C
 (``pga_noise``, .noise, bias block extracted, the amplifier schematic, the
-sign-off run of commit {{COMMIT}}).
+sign-off run of commit 4707663).
 
 Comparator
 ----------
@@ -320,7 +320,7 @@ Comparator
 
 The input offset of the 30 fixed-seed samples of ``comparator_offset`` at
 tt, with the comparator and the bias block extracted (the sign-off run of
-commit {{COMMIT}}). The row now samples tt, ss_cold and ff_hot, and the
+commit 4707663). The row now samples tt, ss_cold and ff_hot, and the
 largest sigma was at ff_hot.
 
 .. image:: plots/comparator_layout.png
@@ -372,7 +372,7 @@ Power
 The channel draws 547.4 uW at tt excluding the load current, against the
 specification's 600 uW (``channel_tissue`` and ``channel_load`` at every
 load, the comparator, bias block and current DAC extracted, the rest
-schematic, the sign-off run of commit {{COMMIT}}). The split by block
+schematic, the sign-off run of commit 4707663). The split by block
 below comes from the bias currents of the schematics at tt, not from a
 measurement, and its sum is within 1 % of the measured total.
 
@@ -417,7 +417,7 @@ leaves room for dummies, guard rings and wiring. The drawn blocks came to
 with their wiring channels and dummy rings, so the estimates of the other
 blocks are likely low. The search logic's
 area is the routed result of the stock flow (``search_flow``, the sign-off
-run of commit {{COMMIT}}).
+run of commit 4707663).
 
 .. list-table::
    :header-rows: 1
@@ -473,7 +473,7 @@ in every channel run. Its own checks are these:
    :header-rows: 1
 
    * - Check
-     - Result (the sign-off run of commit {{COMMIT}})
+     - Result (the sign-off run of commit 4707663)
    * - Reset test in Icarus, unknown outputs after reset
      - 0 unknown outputs over 165 samples
    * - cocotb bench around the model (``search_bench``): the six loads of

@@ -1,12 +1,11 @@
 * channel_load: whole channel from reset, load mode
-.param vdd=1.8 mode=1 rload=707.1 tstop=10.6m trst=10u vos=0 precharge=0
+.param vdd=1.8 mode=1 rload=707.1 tstop=10.6m trst=10u vos=0 precharge=0 hold_dwells=0
 
 * HOLD
-* The 100 Ohm run at the typical corner, the only sign-off corner at 1.8 V,
-* goes on for 40 dwells after LOCK at CODE 1 and 32 dB, where a timed restart
-* once dropped LOCK. The other corners end 5.6 cycles after LOCK, to keep
-* CI's time.
-.param hold_dwells={(rload < 150 && abs(vdd - 1.8) < 1m) ? 40 : 0}
+* A run with hold_dwells set goes on for that many dwells after LOCK. The
+* hold case of signoff/hiprange_sense.toml holds 40 dwells at 100 Ohm,
+* CODE 1 and 32 dB, where a timed restart once dropped LOCK. The search
+* runs end 5.6 cycles after LOCK, to keep CI's time.
 .include ../spice/pga.spice
 .include ../spice/channel.spice
 .include channel_run.inc

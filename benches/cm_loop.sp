@@ -74,15 +74,14 @@ Cep ELP 0 2p
 Cen ELN 0 2p
 .ends cm_copy
 
-* LOOP BREAKS
-* Tian's method: one copy takes a series voltage, the other a shunt current,
-* both between the amplifier output (a) and the sink node (b).
+* LOOP BREAK
+* Tian's method in one copy and two AC runs: a series voltage source and a
+* shunt current source, both between the amplifier output (a) and the sink
+* node (b). Each run drives one of them, and the other is then a plain
+* ammeter or an open circuit.
 XV vdd_src ph byp stb mode c0 c1 c2 g0 g1 g2 g3 g4 elp eln av bv cm_copy
 VV bv av dc 0 ac 1
-
-XI vdd_src ph byp stb mode c0 c1 c2 g0 g1 g2 g3 g4 elp_i eln_i ai bi cm_copy
-VI bi ai dc 0
-II 0 ai dc 0 ac 1
+II 0 av dc 0 ac 0
 
 .control
 set num_threads=1
@@ -91,7 +90,7 @@ set num_threads=1
 op
 let midpoint_v = (v(elp) + v(eln))/2
 let cms_v = v(xv.xcore.cms)
-let out_ua = -1e6*i(vi)
+let out_ua = -1e6*i(vv)
 echo "midpoint_v = $&midpoint_v"
 echo "cms_v = $&cms_v"
 echo "cm_out_ua = $&out_ua"
@@ -107,10 +106,17 @@ if tail_vdsat gt 0
 end
 
 * RETURN RATIO
-save av bv i(vi)
+* The voltage run gives the voltage ratio, the current run the current
+* ratio through the series source.
+save av bv i(vv)
 ac dec 40 100 1g
 let tv = -v(av)/v(bv)
-let ti = (1 + i(vi))/(-i(vi))
+set voltage_run = $curplot
+alter @vv[acmag] = 0
+alter @ii[acmag] = 1
+ac dec 40 100 1g
+let ti = (1 + i(vv))/(-i(vv))
+let tv = {$voltage_run}.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)

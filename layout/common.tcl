@@ -8,13 +8,13 @@ proc start_cell {name} {
     foreach old [glob -nocomplain *.mag *.ext] {
         file delete $old
     }
-    file delete -force ../$name.gds ../$name.lef
+    file delete -force ../$name.gds ../$name.lef ../$name.sim.spice
     drc off
     tech unlock *
     load $name -quiet
 }
 
-proc finish_cell {name} {
+proc finish_cell {name {netlist false}} {
     select top cell
     lassign [box values] x0 y0 x1 y1
     puts [format "$name size: %.2f x %.2f um" [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
@@ -22,7 +22,34 @@ proc finish_cell {name} {
     writeall force
     gds write ../$name.gds
     lef write ../$name.lef -hide
+    if {$netlist} {
+        write_netlist $name
+    }
     quit -noprompt
+}
+
+# SIMULATION NETLIST
+# Magic's extraction of the flattened cell with every capacitance, as
+# signoff's own, but with parallel devices of one size merged into one
+# device with m. In a block whose units each have their own nodes only the
+# shorted dummies are parallel, so they become one device of each size,
+# which ngspice evaluates once instead of once a dummy. Written after the
+# GDS and LEF, to build/layout/NAME.sim.spice.
+proc write_netlist {name} {
+    cellname rename $name ${name}_drawn
+    flatten $name
+    load $name
+    select top cell
+    extract do local
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice merge conservative
+    extract no resistance
+    extract do aliases
+    extract all
+    ext2spice -o ../$name.sim.spice
 }
 
 # UNITS AND VIAS

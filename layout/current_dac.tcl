@@ -126,4 +126,4 @@ rect nwell [expr {$x_low - 1.2}] [expr {$y_bottom - 1.3}] [expr {$x_high + 1.2}]
 # TRACKS, SPINES AND PORTS
 route_tracks
 label_ports {VDD VSS IB MODE C0 C1 C2 SRC SNK}
-finish_cell current_dac
+finish_cell current_dac true

@@ -186,13 +186,12 @@ def model_figures(params, spread, seed, transistor_error_pct=None):
     return figures
 
 
-def sample_figures(samples, params):
+def sample_figures(samples, spread, params):
     figures = {f"current_sigma_pct_{name}": samples.base_sigma_pct(mode) for mode, name in enumerate(MODES)}
     figures.update({f"gain_sigma_pct_{step}": samples.gain_sigma_pct(step)
                     for step in range(mismatch.GAIN_STEPS)})
     low, high = samples.offset_sigma_mv()
     figures.update(offset_sigma_vl_mv=low, offset_sigma_vh_mv=high)
-    spread = mismatch.spread_of(samples)
     figures.update({f"cell_sigma_pct_{mode}_{cell}": value
                     for (mode, cell), value in mismatch.cell_sigma_pct(spread).items()})
     figures["worst_ripple_pct"] = max(mismatch.offset_ripple_pct(1e-3 * offset, 1e-6 * params.demodulator_tau_us,
@@ -235,8 +234,9 @@ def main(argv=None):
         samples = mismatch.load_samples(samples_path)
         transistor = figures["channel_readout_error_pct"]
         print(f"transistor_readout_error_pct = {transistor:.6g}")
-        print_figures(sample_figures(samples, params))
-        print_figures(model_figures(params, mismatch.spread_of(samples), setup.seed, transistor))
+        spread = mismatch.spread_of(samples)
+        print_figures(sample_figures(samples, spread, params))
+        print_figures(model_figures(params, spread, setup.seed, transistor))
     except (SimulationError, ParamError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

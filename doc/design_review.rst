@@ -259,8 +259,9 @@ and is not built yet.
      - The timed restart is gone. A held state stays until its reading
        leaves the window.
      - Rows lock_falls_tissue and lock_falls_load at every load and
-       corner, and hold_dwells, 40 dwells at 100 Ohm in load mode at tt
-       on transistors (``channel_load``). The cocotb bench holds 40 dwells
+       corner, and hold_lock_falls and hold_dwells, 40 dwells at 100 Ohm
+       in load mode at tt on transistors, in a ``channel_load`` run of
+       its own. The cocotb bench holds 40 dwells
        at every state the range ends reach (``steady_holds``). The model's
        ``lock_loss_per_hour`` counts every fall.
    * - R18
@@ -336,7 +337,15 @@ on this machine, each beside one other run of the same length:
      - 3 min 27 s, against 1 min 43 s
    * - comparator, bias and current_dac, with KLU
      - 2 min 41 s
+   * - the same, with the DAC's shorted dummies merged
+     - 1 min 49 s, beside two other channel runs and a model run
 
 The DAC's 506 extracted devices (250 that LVS matches, the rest its dummies) and 1,259 wiring
 capacitors doubled the run. KLU, which gives the same figures, takes back
-a fifth of it, and it is now the channel runs' solver.
+a fifth of it, and it is now the channel runs' solver. The DAC's script
+then wrote its own flat extraction with the shorted dummies merged into
+five devices with m. Dropping the dummies from signoff's own extraction
+left the readout error at 7.07 kOhm and tt at 0.140883 % and cut that run
+from 88 s to 58 s (one ngspice run each, beside each other); the script's
+netlist, whose wiring capacitance is within 0.2 % of signoff's, gives
+0.14095 %.

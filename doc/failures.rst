@@ -63,6 +63,18 @@ Benches
   because ``make layout-plot`` was redrawing the layout while it read it.
   The drawing scripts delete their old GDS first, so a layout build and a
   run that reads the layout must not overlap.
+- **CI over its 30 minutes once the DAC was drawn.** The run of the
+  models configuration took 34 minutes: its extracted DAC carries 256
+  shorted dummies, which ngspice evaluates as devices, and ngspice's
+  subcircuit expansion of SKY130 devices grows faster than their number
+  (0.34 s for 100 devices, 21.7 s for 1,600, measured on this machine), so
+  the two-copy loop bench spent 24 s of each 32 s run expanding. The
+  planted DAC fault also ran the model at three corners, two at a time.
+  Fix: the DAC's script writes Magic's flat extraction with parallel
+  devices merged, which leaves its 250 devices and five dummies with m
+  (a channel run at tt fell from 88 s to 58 s with the same figures);
+  the loop bench breaks the loop in one copy with two AC runs; and the
+  fault is judged on the model at the typical corner.
 
 - **Control blocks that printed nothing.** ``{vdd}`` is not expanded
   inside ``.control``, and ``>`` there redirects output to a file. Fix:

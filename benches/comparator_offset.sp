@@ -47,13 +47,14 @@ save v(out) v(vdd)
 
 * BINARY SEARCH
 * The trip point is the differential input where OUT flips after the strobe.
-* This includes the latch offset divided by the preamplifier gain.
+* This includes the latch offset divided by the preamplifier gain. Ten
+* halvings of the 32 mV window leave 31 uV, a twentieth of the sigma.
 let low = 74m
 let high = 106m
 let step = 0
 let seen_high = 0
 let seen_low = 0
-while step < 12
+while step < 10
   let middle = (low + high)/2
   alterparam vdiff = $&middle
   reset

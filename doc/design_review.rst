@@ -261,7 +261,9 @@ and is not built yet.
      - Rows lock_falls_tissue and lock_falls_load at every load and
        corner, and hold_lock_falls and hold_dwells, 40 dwells at 100 Ohm
        in load mode at tt on transistors, in a ``channel_load`` run of
-       its own. The cocotb bench holds 40 dwells
+       its own. A run that CI makes anyway could be told from the other
+       corners' only by its supply, so the hold is a row parameter and
+       costs one more 100 Ohm run at tt. The cocotb bench holds 40 dwells
        at every state the range ends reach (``steady_holds``). The model's
        ``lock_loss_per_hour`` counts every fall.
    * - R18

@@ -33,8 +33,10 @@ proc finish_cell {name {netlist false}} {
 # signoff's own, but with parallel devices of one size merged into one
 # device with m. In a block whose units each have their own nodes only the
 # shorted dummies are parallel, so they become one device of each size,
-# which ngspice evaluates once instead of once a dummy. Written after the
-# GDS and LEF, to build/layout/NAME.sim.spice.
+# which ngspice evaluates once instead of once a dummy. The flattened cell
+# also gives hundreds of capacitors of exactly 0 F, which kept ngspice's
+# time step near 1 ns in the open-electrode run, so capacitors under 1 aF
+# are left out. Written after the GDS and LEF, to build/layout/NAME.sim.spice.
 proc write_netlist {name} {
     cellname rename $name ${name}_drawn
     flatten $name
@@ -44,7 +46,7 @@ proc write_netlist {name} {
     ext2spice lvs
     ext2spice hierarchy off
     ext2spice subcircuit top on
-    ext2spice cthresh 0
+    ext2spice cthresh 0.001
     ext2spice merge conservative
     extract no resistance
     extract do aliases

@@ -75,6 +75,16 @@ Benches
   (a channel run at tt fell from 88 s to 58 s with the same figures);
   the loop bench breaks the loop in one copy with two AC runs; and the
   fault is judged on the model at the typical corner.
+- **Open-electrode runs stalled on the DAC's own netlist.** Every
+  ``channel_open`` run hit its 10-minute limit in the first CI run with the
+  DAC's flat extraction, against 100 s before. The flattened cell gave 444
+  capacitors of exactly 0 F, and with them ngspice crept at steps of about
+  a nanosecond once the open electrodes drove the DAC out of compliance;
+  dropping only those capacitors restored an 88 s run. Fix: the netlist
+  leaves out capacitors under 1 aF, which keeps its total of 15.28 pF.
+- **The hold started last.** Its run of its own was queued after every
+  other row's, so it set the end of the rows' phase. Fix: its rows stand
+  first among the configuration's own rows.
 
 - **Control blocks that printed nothing.** ``{vdd}`` is not expanded
   inside ``.control``, and ``>`` there redirects output to a file. Fix:

@@ -2,6 +2,7 @@
 .include ../spice/bias.spice
 .include ../spice/pga_ota.spice
 .include ../spice/pga.spice
+.include ../spice/pga_string.spice
 .include ../spice/demodulator.spice
 
 .param vdd=1.8 rload=1000 gain_db=32 iskin=5u  $ tissue code 0, as the search settles at 1 kOhm

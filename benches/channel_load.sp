@@ -7,6 +7,7 @@
 * CODE 1 and 32 dB, where a timed restart once dropped LOCK. The search
 * runs end 5.6 cycles after LOCK, to keep CI's time.
 .include ../spice/pga.spice
+.include ../spice/pga_string.spice
 .include ../spice/channel.spice
 .include channel_run.inc
 .end

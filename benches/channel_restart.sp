@@ -24,6 +24,7 @@
 .param tstop = {restart_case == 2 ? 4.81m : 10.6m}
 
 .include ../spice/pga.spice
+.include ../spice/pga_string.spice
 .include ../spice/channel.spice
 .include channel_run.inc
 .end

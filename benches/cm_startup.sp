@@ -5,6 +5,7 @@
 .include ../spice/cm_amp.spice
 .include ../spice/pga_ota.spice
 .include ../spice/pga.spice
+.include ../spice/pga_string.spice
 .include ../spice/demodulator.spice
 .include ../spice/references.spice
 .include ../spice/comparator.spice

@@ -1,6 +1,7 @@
 * pga_gain: low-frequency differential gain of the PGA against its nominal step
 .include ../spice/pga_ota.spice
 .include ../spice/pga.spice
+.include ../spice/pga_string.spice
 .include ../spice/demodulator.spice
 
 .param vdd=1.8 gain_db=32

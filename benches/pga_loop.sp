@@ -2,6 +2,7 @@
 .include ../spice/bias.spice
 .include ../spice/pga_ota.spice
 .include ../spice/pga.spice
+.include ../spice/pga_string.spice
 
 .param vdd=1.8 gain_db=16
 
@@ -36,7 +37,7 @@ Cep inp 0 2p
 Cen inn 0 2p
 XOTA1 vdd 0 ib1 inp fbp ap pga_ota
 XOTA2 vdd 0 ib2 inn fbn an pga_ota
-XFB vdd 0 bp bn fbp fbn cms g0 g1 g2 g3 g4 pga_feedback
+XFB vdd 0 bp bn fbp fbn cms g0 g1 g2 g3 g4 pga_string
 Ccms cms 0 50f
 Rlp bp mid 2meg
 Rln bn mid 2meg

@@ -2,6 +2,7 @@
 .include ../spice/bias.spice
 .include ../spice/pga_ota.spice
 .include ../spice/pga.spice
+.include ../spice/pga_string.spice
 .include ../spice/demodulator.spice
 
 .param vdd=1.8

@@ -89,7 +89,7 @@ def text(lines):
 # The gain is read at 100 Hz, and the delay from the phase at 10 kHz.
 DELAY_HZ = 10e3
 def pga_deck(setup, delay=True, offset=False):
-    lines = opening("amplifier gain at every step", setup, parents=("pga",))
+    lines = opening("amplifier gain at every step", setup, parents=("pga", "pga_string"))
     lines += [*supply(), "Xbias vdd 0 iref ib1 ib2 vdd 0 0 0 bias"]
     lines += [f"Vg{index} g{index} 0 dc 0" for index in GAIN_STEPS]
     lines += ["Vsignal sig_p sig_n dc 0 ac 1",
@@ -136,7 +136,7 @@ def injector_points():
 
 
 def injector_deck(setup):
-    lines = opening("injector current at every code", setup, parents=("pga", "channel"))
+    lines = opening("injector current at every code", setup, parents=("pga", "pga_string", "channel"))
     lines += supply()
     lines += driven("mode", "dc 0")
     lines += driven("ph", "{vdd}") + driven("byp", "0") + driven("stb", "0")
@@ -376,7 +376,7 @@ def channel_deck(setup, load_ohm, mode, code, step):
     span = stop - window
     nominal = nominal_current_a(mode, code) * 10 ** (0.4 * step)
     lines = opening(f"channel held at {load_ohm:g} Ohm, {MODES[mode]} mode, CODE {code}, step {step}",
-                    setup, parents=("pga", "channel"))
+                    setup, parents=("pga", "pga_string", "channel"))
     lines += [f".param rload={load_ohm:g}", *supply(), ".option klu"]
     lines += driven("mode", "{vdd}" if mode else "0")
     lines += driven("ph", phase_source()) + driven("stb", strobe_source()) + driven("byp", "0")

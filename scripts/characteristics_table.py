@@ -55,9 +55,10 @@ ROWS = [
     (CHANNEL, "model_readout"),
 ]
 
-# The decks include the analog top and the amplifier, whose leaves signoff
-# supplies. The amplifier's string lives in pga.spice and is a schematic.
-PARENTS = {"channel": ["pga"], "pga": ["pga_ota", "pga"]}
+# The decks include the analog top, the amplifier and its string, and
+# signoff supplies the listed leaves. The string is read from
+# pga_string.spice by the decks themselves.
+PARENTS = {"channel": ["pga"], "pga": ["pga_ota"]}
 COMMAND_SOURCES = {"model": "model, parameters from transistors"}
 
 

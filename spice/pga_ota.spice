@@ -37,19 +37,20 @@ XM13 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=10 as=0.87 ad=0.87 ps=6.58 pd=6
 * leave the loads about 7 nV/rtHz.
 XM3 MIR MIR S3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=5 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ 200 um2 for flicker, moderate inversion for a small VGS
 XM4 STG1 MIR S4 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=5 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ matches XM3
-XR3 S3 VSS VSS sky130_fd_pr__res_high_po w=1 l=30  $ about 10 kOhm, 0.18 V at 18 uA
-XR4 S4 VSS VSS sky130_fd_pr__res_high_po w=1 l=30  $ matches XR3
+* Each degeneration resistor is two 1.41 um units in series, drawn ABBA.
+XR3A S3 R3M VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ about 10 kOhm for both units, 0.18 V at 18 uA
+XR3B R3M VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ second unit of XR3
+XR4A S4 R4M VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ matches XR3A
+XR4B R4M VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ matches XR3B
 
 * SECOND STAGE
 XM6 OUT STG1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58  $ wide for gm, the output pole sets the margin
 
 * COMPENSATION
-XRZ STG1 ZERO VSS sky130_fd_pr__res_high_po w=1 l=22  $ about 7.5 kOhm, a left-half-plane zero near the output pole
-XCC ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ about 1.47 pF, unity-gain crossover 23 to 31 MHz
+XRZ STG1 ZERO VSS sky130_fd_pr__res_high_po_1p41 l=31.5  $ about 7.5 kOhm, a left-half-plane zero near the output pole
+* Two units of half the old plate each, so the layout can place them side
+* by side beside the second stage.
+XCCA ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1  $ about 0.74 pF, 1.47 pF for both, unity-gain crossover 23 to 31 MHz
+XCCB ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1  $ matches XCCA
 
-Cw1 TAIL VSS 20f  $ wire load
-Cw2 STG1 VSS 10f  $ wire load
-Cw3 OUT VSS 20f  $ wire load
-Cw4 S3 VSS 5f  $ wire load
-Cw5 S4 VSS 5f  $ wire load
 .ends pga_ota

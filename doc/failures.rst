@@ -97,6 +97,27 @@ Benches
 Amplifier
 ---------
 
+- **The drawn OTA lost phase margin to its own wells.** The lvt pair and
+  cascodes sit in n-wells tied to TAIL, which put 0.63 pF from TAIL to
+  ground in the first layout and left the loop 50.0 deg at tt and 0 dB
+  against 73.1 deg on the schematic (``pga_loop`` on the extracted OTA).
+  Packing the two rows into two tight wells brought it to 0.37 pF and
+  56.8 deg, still short of margin at the other corners. A 2.2 pF Miller
+  capacitor restored 65 to 70 deg on the extracted OTA, but on the
+  schematic it lowered the crossover and raised the readout error at
+  100 Ohm and ss_cold from 1.31 % to 1.59 %. Not yet fixed: the capacitor
+  stays at 1.47 pF and the OTA's layout stays out of the channel's runs
+  until its compensation holds both.
+- **A 33 um Miller plate could not be drawn.** The kit's generator draws no
+  MIM plate over 30 um, so LVS saw 30 um. Fix: two units in parallel.
+- **The string's unit could not keep its size in a drawable width.** The
+  1.41 um resistor's heads alone are 255 Ohm, and 2.85 um would need
+  1.04 um of length, 3 um2 against the unit's 9.7 um2. Fix: 5.73 um by
+  3.19 um (about 248 Ohm, 18.3 um2).
+- **Results of a string bench vanished.** Values set with ``let`` belong
+  to the plot of the last analysis and were gone after the next one. Fix:
+  they are kept in the ``const`` plot.
+
 - **Gain 3.5 % low at 32 dB at ss, 1.62 V, -20 C.** The tap switches were
   standard devices, barely on at mid-supply there, and the current of the
   lead capacitor flows through the selected switch. Fix: the tap switches

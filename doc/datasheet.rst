@@ -408,14 +408,16 @@ measurement, and its sum is within 1 % of the measured total.
 Area
 ----
 
-The comparator's, the bias block's and the current DAC's areas are those
-of their drawn layouts. The other blocks are not drawn, so their areas are
-estimates: twice the sum of their devices' gate, resistor body and
+The areas of the comparator, the bias block, the current DAC, the PGA's
+OTA and its string are those of their drawn layouts (the LVS area of each
+block's own configuration). The other blocks are not drawn, so their areas
+are estimates: twice the sum of their devices' gate, resistor body and
 capacitor areas (``scripts/device_area.py`` on the schematics), which
 leaves room for dummies, guard rings and wiring. The drawn blocks came to
-3.9 (bias), 4.4 (current DAC) and 5.3 (comparator) times their device area
-with their wiring channels and dummy rings, so the estimates of the other
-blocks are likely low. The search logic's
+3.9 (bias), 4.2 (string), 4.4 (current DAC), 5.3 (comparator) and 8.9
+(OTA, whose pair and cascodes sit in wells of their own) times their device
+area with their wiring channels and dummy rings, so the estimates of the
+other blocks are likely low. The search logic's
 area is the routed result of the stock flow (``search_flow``, the sign-off
 run of commit 4707663).
 
@@ -430,10 +432,14 @@ run of commit 4707663).
      - 2 x 3,308
      - 2 x 17,482
      - drawn layout
-   * - pga (two pga_ota and the string)
-     - 14,354
-     - 28,700
-     - estimate
+   * - pga_ota, two
+     - 2 x 2,826
+     - 2 x 25,140
+     - drawn layout
+   * - pga_string
+     - 15,674
+     - 66,488
+     - drawn layout
    * - demodulator
      - 16,291
      - 32,600
@@ -460,7 +466,7 @@ run of commit 4707663).
      - routed by the stock flow
    * - total
      -
-     - about 0.28 mm2
+     - about 0.37 mm2
      - drawn and estimated
 
 Search logic

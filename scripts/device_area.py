@@ -56,7 +56,9 @@ def area_um2(cells, name, params=None):
             inner = {key: str(value(text, scope)) for key, text in settings.items()}
             total += count * area_um2(cells, model, inner)
         elif model.startswith(KIT_PREFIX):
-            width = value(settings.get("w", "1.41"), scope)
+            # The drawable resistors carry their width in the name (_5p73).
+            fixed = re.search(r"_(\d+)p(\d+)$", model)
+            width = value(settings.get("w", f"{fixed[1]}.{fixed[2]}" if fixed else "1"), scope)
             length = value(settings.get("l", "1"), scope)
             total += count * width * length
     return total

@@ -14,7 +14,9 @@ analog block is hand-written SPICE on the kit's 1.8 V devices with
 `res_high_po` and `cap_mim_m3_1`, and the search logic is SystemVerilog,
 co-simulated in ngspice through `d_cosim` and Icarus. The comparator, the
 bias block and the current DAC are drawn in Magic, and every channel run
-simulates their extracted layouts.
+simulates their extracted layouts. The PGA's OTA and its tapped string
+(`pga_string`) are drawn as well and pass their own configurations, and
+the channel's runs still take them as schematics.
 
 LOCK means a settled reading inside the window for the CODE and gain shown.
 After every restart the search waits one dwell before it decides, and while
@@ -137,7 +139,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | Command | What it does |
 | --- | --- |
 | `make channel` | Runs the whole channel at the typical corner, tissue mode, 7.07 kOhm, prints the settle cycles, readout error and power, and saves the search as `build/channel_search.png`. |
-| `make test` | Builds the logic and draws the comparator's, bias block's and current DAC's layouts in Magic (`build/layout`), installs the Python packages of `requirements.txt` into `build/venv`, then runs the project's tests: the reset test and the directed test of the search logic in Icarus, a short co-simulation in ngspice, and the model's tests (pytest, `tests/model`). |
+| `make test` | Builds the logic and draws every drawn block's layout in Magic (`build/layout`), installs the Python packages of `requirements.txt` into `build/venv`, then runs the project's tests: the reset test and the directed test of the search logic in Icarus, a short co-simulation in ngspice, and the model's tests (pytest, `tests/model`). |
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on
 every configuration in `signoff/`, and prints `signoff/pending`.
@@ -170,14 +172,14 @@ picture, and the SKY130 kit under `$PDK_ROOT`.
 
 | Folder | Contents |
 | --- | --- |
-| `spice/` | one subcircuit a file: bias, current_dac, h_bridge, cm_amp, pga_ota, pga, demodulator, references, comparator, and the analog top `channel` |
+| `spice/` | one subcircuit a file: bias, current_dac, h_bridge, cm_amp, pga_ota, pga_string, pga, demodulator, references, comparator, and the analog top `channel` |
 | `rtl/` | the search logic and its co-simulation wrapper |
 | `model/` | the channel model, its command bench, its decision records and the mismatch samples it draws parts from |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for the search logic |
-| `layout/` | the Magic scripts of the comparator, the bias block and the current DAC, each placing the kit's devices and writing its own routing and LEF, and the via, tap, device row and array procedures they share (`common.tcl`) |
+| `layout/` | the Magic scripts of the comparator, the bias block, the current DAC, the PGA's OTA and its string, each placing the kit's devices and writing its own routing and LEF, and the via, tap, device row, array and netlist procedures they share (`common.tcl`) |
 | `benches/` | ngspice decks named as the rows name them |
 | `tests/` | logic tests, the cocotb bench of the search logic (`search_bench/`), the model's tests (`model/`), test inputs (`cases/`) and planted faults (`faults/`) |
-| `signoff/` | the sign-off configurations (the channel's, kind models, and the comparator's, bias block's and current DAC's, kind analog), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the channel's, kind models, and one of kind analog for each drawn block), the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, outside CI |
 | `scripts/` | the flow script, the search plot, the datasheet's curves and table, the layout pictures, the crossings table and the device area sum |
 | `doc/` | datasheet, model, design review, design failures, crossings and plots |

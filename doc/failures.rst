@@ -74,7 +74,9 @@ Benches
   devices merged, which leaves its 250 devices and five dummies with m
   (a channel run at tt fell from 88 s to 58 s with the same figures);
   the loop bench breaks the loop in one copy with two AC runs; and the
-  fault is judged on the model at the typical corner.
+  fault is judged at the typical corner by ``model_nominal``, the model
+  from its blocks alone without the mismatch samples (2.7 minutes against
+  7 in a CI run).
 - **Open-electrode runs stalled on the DAC's own netlist.** Every
   ``channel_open`` run hit its 10-minute limit in the first CI run with the
   DAC's flat extraction, against 100 s before. The flattened cell gave 444

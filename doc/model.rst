@@ -21,7 +21,10 @@ Parameters
 ----------
 
 The command bench ``model`` (``model/bench.py``) simulates the blocks at its
-corner and writes ``model_params.json`` in its run folder. Every key but the
+corner and writes ``model_params.json`` in its run folder. The bench
+``model_nominal`` runs the same command with ``--nominal``, which simulates
+the blocks alone, without the mismatch samples and the whole-channel run,
+and prints only the readout figures; it takes about a third of the time. Every key but the
 last two is required, and a file that lacks one, or holds anything but a
 finite number where a number belongs, is refused with a ``ParamError``.
 

@@ -81,20 +81,22 @@ def run_deck(setup, name, deck):
     return figures_of(log)
 
 
-def simulate(setup):
+def simulate(setup, whole_channel=True):
     amplitude = (VL_SHARE + VH_SHARE) / 2 * setup.vdd
     agreement = AGREEMENT_STATE
-    figures = {}
-    for name, deck in (
-            ("pga", decks.pga_deck(setup)),
+    runs = [("pga", decks.pga_deck(setup)),
             ("injector", decks.injector_deck(setup)),
             ("demodulator", decks.demodulator_deck(setup, amplitude)),
             ("comparator_trip", decks.comparator_trip_deck(setup)),
-            ("comparator_noise", decks.comparator_noise_deck(setup)),
-            ("channel", decks.channel_deck(setup, agreement["load_ohm"], agreement["mode"],
-                                           agreement["code"], agreement["step"]))):
+            ("comparator_noise", decks.comparator_noise_deck(setup))]
+    if whole_channel:
+        runs.append(("channel", decks.channel_deck(setup, agreement["load_ohm"], agreement["mode"],
+                                                   agreement["code"], agreement["step"])))
+    figures = {}
+    for name, deck in runs:
         figures.update(run_deck(setup, name, deck))
-    missing = [name for name in decks.expected_figures() if name not in figures]
+    expected = [name for name in decks.expected_figures() if whole_channel or not name.startswith("channel_")]
+    missing = [name for name in expected if name not in figures]
     if missing:
         raise SimulationError("no figure from the simulations for " + ", ".join(missing))
     return figures
@@ -161,7 +163,7 @@ def params_from_figures(figures, setup):
 
 
 # MODEL FIGURES
-def model_figures(params, spread, seed, transistor_error_pct=None):
+def readout_figures(params, transistor_error_pct=None):
     channel = Channel(params)
     state = AGREEMENT_STATE
     figures = {"model_readout_error_pct": channel.readout_error_pct(
@@ -172,6 +174,11 @@ def model_figures(params, spread, seed, transistor_error_pct=None):
     error, mode, code, step = channel.worst_state()
     figures.update(worst_readout_error_pct=abs(error), worst_mode=mode, worst_code=code,
                    worst_step=step)
+    return figures
+
+
+def model_figures(params, spread, seed, transistor_error_pct=None):
+    figures = readout_figures(params, transistor_error_pct)
 
     wrong = records.wrong_dwell_counts(params, RECORD_DWELLS, seed)
     figures["wrong_dwell_rate"] = max(wrong.values()) / RECORD_DWELLS
@@ -210,6 +217,9 @@ def main(argv=None):
     parser.add_argument("--params", help="read this parameter file and simulate nothing")
     parser.add_argument("--samples", help="with --params, the mismatch sample file")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--nominal", action="store_true",
+                        help="simulate the blocks alone, without mismatch samples or the whole channel, "
+                             "and print the model's readout figures")
     arguments = parser.parse_args(argv)
 
     try:
@@ -222,9 +232,12 @@ def main(argv=None):
 
         setup = setup_from_environment()
         setup.folder.mkdir(parents=True, exist_ok=True)
-        figures = simulate(setup)
+        figures = simulate(setup, whole_channel=not arguments.nominal)
         path = setup.folder / "model_params.json"
         save_params(params_from_figures(figures, setup), path)
+        if arguments.nominal:
+            print_figures(readout_figures(load_params(path)))
+            return 0
 
         samples_path = setup.folder / "model_samples.json"
         mismatch.save_samples(simulate_samples(setup), samples_path)

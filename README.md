@@ -118,7 +118,7 @@ corner, and of its 10,000 fixed-seed parts a corner every one read within
 5 %, the worst at 3.09 % (ss_cold); `doc/model.rst` gives them.
 
 The planted faults are all caught: the demodulator's phases swapped fails
-open_over, a DAC bit cell with one unit too few fails model_readout, a
+open_over, a DAC bit cell with one unit too few fails model_nominal, a
 search that locks on a reading above the window fails logic_bench, and the
 comparator's layout fault fails LVS in the analog configuration.
 

@@ -75,8 +75,9 @@ Benches
   (a channel run at tt fell from 88 s to 58 s with the same figures);
   the loop bench breaks the loop in one copy with two AC runs; and the
   fault is judged at the typical corner by ``model_nominal``, the model
-  from its blocks alone without the mismatch samples (2.7 minutes against
-  7 in a CI run).
+  from its blocks alone without the mismatch samples (2 min 42 s at tt
+  beside other runs, where the whole model bench took 7 minutes in the
+  faults of a CI run).
 - **Open-electrode runs stalled on the DAC's own netlist.** Every
   ``channel_open`` run hit its 10-minute limit in the first CI run with the
   DAC's flat extraction, against 100 s before. The flattened cell gave 444

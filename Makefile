@@ -26,7 +26,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := comparator bias current_dac pga_ota pga_string
+LAYOUT_CELLS := comparator bias current_dac pga_ota pga_string cm_amp h_bridge
 
 layout:
 	mkdir -p build/layout

@@ -187,6 +187,32 @@ Demodulator
 Injector and common-mode loop
 -----------------------------
 
+- **The wider string unit cost common-mode margin.** The 5.73 um string
+  units carry about twice the substrate capacitance of the old ones, which
+  lowers the pole at the centre tap, and cm_phase_margin at ss_cold fell
+  from 68.2 to 59.8 deg on the schematic (``cm_loop``, all 20 points).
+  Still met; the common-mode amplifier's crossover is to be looked at
+  again with its layout in the channel.
+- **Narrow units were weaker than the schematic's wide devices.** Drawn as
+  2.5 um fingers the bridge's sink switches dropped 144 mV at ss_cold
+  against 130 mV, and 4 um units of the common-mode tail left 47.1 mV of
+  tail margin against 63.6 mV, because narrow devices fall into a weaker
+  model bin. Fix: the sink switches are one 5 um finger each and the tail
+  and its diode 8 um units, which gives 130 mV and 52.0 mV.
+- **The bridge's delay capacitor could not be drawn.** An ideal 10 fF fails
+  LVS. Fix: a 1.5 um by 1.5 um pfet MOS capacitor to VDD, which stays
+  inverted on the rising edge that sets the overlap (1.09 ns at tt on the
+  schematic against 1.06 ns before; a 1 um device gave 0.86 ns).
+- **The bridge bench crawled.** A 0.1 ns step limit over 115 us took 2.5
+  minutes. Fix: 2 ns, which gives the same overlap in 13 s.
+- **The common-mode amplifier's LVS saw a 24 um diode against 16 um.** The
+  bias row's pattern held three units of it. Fix: the pattern.
+- **The loop bench's tail probe names a schematic device.** With the drawn
+  common-mode amplifier keyed in, ``@m.xv.xcore.xcm.xmt...`` does not exist
+  and every ``cm_loop`` run gives no value. Not yet fixed: the layout key
+  stays out until the bench reads the tail from a replica device, as the
+  bias bench does.
+
 - **Injector mismatch at ss_cold.** The tissue-mode CODE 0 skin current
   read a mean of -0.50 % and a sigma of 0.465 % over 30 samples at ss_cold,
   -1.89 % at 3 sigma against the row's 1.5 % (``injector``, schematic).

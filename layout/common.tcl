@@ -383,3 +383,30 @@ proc label_ports {nets} {
         port make $index
     }
 }
+
+# CHANNEL ROWS
+# A row of placed devices with its source and drain channel below and its
+# gate channel above, a tap row under it and, for pfets, its n-well, drawn
+# upwards from above y_next. The track lists default to row_nets. Returns
+# the row's left and right diffusion edges, its y and the top of its gate
+# channel.
+proc channel_row {name placed tap_net kind y_next {below {}} {above {}}} {
+    global track_pitch
+    lassign [row_nets $placed $tap_net] below_nets above_nets
+    if {$below eq ""} {
+        set below $below_nets
+    }
+    if {$above eq ""} {
+        set above $above_nets
+    }
+    set height [tcl::mathfunc::max {*}[lmap device $placed {lindex $device 2}]]
+    set y [expr {$y_next + 1.0 + 1.6 + ([llength $below] - 1) * $track_pitch}]
+    channel ${name}_sd [expr {$y - 1.6}] -1 $below
+    channel ${name}_gate [expr {$y + $height + 1.2}] 1 $above
+    lassign [device_row $y $placed ${name}_sd ${name}_gate $tap_net] x_low x_high
+    tap_row $kind [expr {$x_low - 0.5}] [expr {$x_high + 0.5}] [expr {$y - 0.8}]
+    if {$kind eq "n"} {
+        rect nwell [expr {$x_low - 1.2}] [expr {$y - 1.3}] [expr {$x_high + 1.2}] [expr {$y + $height + 0.6}]
+    }
+    return [list $x_low $x_high $y [channel_edge ${name}_gate]]
+}

@@ -33,4 +33,7 @@ Cw4 amp_p VSS 30f  $ amplifier to demodulator
 Cw5 amp_n VSS 30f  $ amplifier to demodulator
 Cw6 OUTP VSS 40f  $ to both comparators
 Cw7 OUTN VSS 40f  $ to both comparators
+Cw8 ELP VSS 50f  $ bridge to the pad
+Cw9 ELN VSS 50f  $ bridge to the pad
+Cw10 CMOUT VSS 20f  $ common-mode amplifier to the sink node
 .ends channel_core

@@ -23,8 +23,4 @@ XM5 OUT d1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.
 XM6 d3 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ matches XM5
 XM7 d3 d3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ 2.5 uA diode
 XM8 OUT d3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ sinks up to 5 uA
-
-* WIRE LOADS
-Cw1 tail VSS 5f  $ wire load
-Cw2 OUT VSS 20f  $ route to the sink node
 .ends cm_amp

@@ -341,6 +341,9 @@ on this machine, each beside one other run of the same length:
      - 2 min 41 s
    * - the same, with the DAC's shorted dummies merged
      - 1 min 49 s, beside two other channel runs and a model run
+   * - the same, with the string extracted as well (not yet keyed in)
+     - 5 min 32 s for the three tissue loads in one thread, against
+       4 min 18 s without it, side by side
 
 The DAC's 506 extracted devices (250 that LVS matches, the rest its dummies) and 1,259 wiring
 capacitors doubled the run. KLU, which gives the same figures, takes back

@@ -73,9 +73,11 @@ datasheet-plots: $(VENV)/bin/python
 	$(VENV)/bin/python scripts/plot_search.py $(RUN)/spec/channel_tissue/tt_rload_7071/search.dat \
 		doc/plots/search_tissue_7071.png --title "channel_tissue, tt, 7.07 kOhm, $(LABEL) ($(EXTRACTED))"
 
-# The drawn blocks are simulated from their extracted layouts in every
-# channel run, and the other blocks from their schematics.
-EXTRACTED := $(subst $(eval) ,$(comma) ,$(LAYOUT_CELLS)) extracted, other blocks schematic
+# The drawn blocks with a layout key in signoff/hiprange_sense.toml are
+# simulated from their extracted layouts in every channel run, and the other
+# blocks from their schematics. The drawn string is not keyed yet.
+SIMULATED_LAYOUTS := comparator bias current_dac pga_ota cm_amp h_bridge
+EXTRACTED := $(subst $(eval) ,$(comma) ,$(SIMULATED_LAYOUTS)) extracted, other blocks schematic
 
 # MAIN JOB
 # The whole channel at the typical corner for the middle tissue load.

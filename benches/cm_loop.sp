@@ -84,6 +84,16 @@ XV vdd_src ph byp stb mode c0 c1 c2 g0 g1 g2 g3 g4 elp eln av bv cm_copy
 VV bv av dc 0 ac 1
 II 0 av dc 0 ac 0
 
+* TAIL REPLICA
+* The common-mode amplifier's tail, 8/2 with its source on ground, gate and
+* drain set in the control block to the tail's gate and drain voltages. Its
+* VDSAT is the tail's, read from its own operating point, so the bench
+* needs no device name inside the amplifier, whose extracted netlist has
+* none.
+Vrep_g rep_g 0 0
+Vrep_d rep_d 0 0
+XREP rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2
+
 .control
 set num_threads=1
 
@@ -97,10 +107,15 @@ echo "cms_v = $&cms_v"
 echo "cm_out_ua = $&out_ua"
 
 * TAIL MARGIN
-* VDS of the common-mode amplifier's tail against its VDSAT. The schematic's
-* device name is used, because the common-mode amplifier has no layout.
+* VDS of the common-mode amplifier's tail against the replica's VDSAT at the
+* same terminal voltages, after a second operating point.
+let tail_vgs = v(xv.xcore.ib_cm)
 let tail_vds = v(xv.xcore.xcm.tail)
-let tail_vdsat = @m.xv.xcore.xcm.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+alter vrep_g dc = $&tail_vgs
+alter vrep_d dc = $&tail_vds
+op
+let tail_vds = v(xv.xcore.xcm.tail)
+let tail_vdsat = @m.xrep.msky130_fd_pr__nfet_01v8[vdsat]
 if tail_vdsat gt 0
   let cm_tail_margin_mv = 1000*(tail_vds - tail_vdsat)
   echo "cm_tail_margin_mv = $&cm_tail_margin_mv"

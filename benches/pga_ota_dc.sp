@@ -44,16 +44,26 @@ Ccms cms 0 50f  $ common-mode sense input
 * NEXT STAGE
 XDEM vdd 0 vdd outp outn demp demn demodulator
 
+* TAIL REPLICA
+* One 10/1 unit of the tail XM5, gate on IB1 and source on VDD like the tail,
+* its drain set in the control block to the tail's node voltage. Its VDSAT
+* is the tail's, read from its own operating point, so the bench needs no
+* device name inside the amplifier, whose extracted netlist has none.
+Vrep_d rep_d 0 0
+XREP rep_d ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1
+
 .control
 set num_threads=1
 op
 
 * TAIL MARGIN
-* VSD of the tail XM5 of the first amplifier from its nodes, and VSDsat from
-* the operating point of the device (vdsat of the model), which keeps the
-* schematic's names while the pga has no layout.
+* VSD of the tail of the first amplifier from its nodes, and VSDsat from the
+* replica at the same terminal voltages, after a second operating point.
+let v_tail = v(xdut.xota1.tail)
+alter vrep_d dc = $&v_tail
+op
 let vsd = v(vdd) - v(xdut.xota1.tail)
-let vsdsat = abs(@m.xdut.xota1.xm5.msky130_fd_pr__pfet_01v8[vdsat])
+let vsdsat = abs(@m.xrep.msky130_fd_pr__pfet_01v8[vdsat])
 if vsdsat gt 0
   let tail_margin_mv = 1000*(vsd - vsdsat)
   echo "tail_margin_mv = $&tail_margin_mv"

@@ -321,10 +321,12 @@ and is not built yet.
      - minor
      - Each drawn block was timed in one extracted channel run before its
        layout key went in (table below).
-     - ``channel_tissue`` at 1 kOhm, tt, one run each.
+     - ``channel_tissue`` at 1 kOhm, tt or ss_cold, one run each.
 
 The timing runs were ``signoff sim`` of ``channel_tissue`` at 1 kOhm and tt
-on this machine, each beside one other run of the same length:
+on this machine, each beside one other run of the same length, and for the
+OTA, the common-mode amplifier, the bridge and the string, ngspice on a
+copy of one such run's deck with the block's netlist swapped:
 
 .. list-table::
    :header-rows: 1
@@ -344,6 +346,17 @@ on this machine, each beside one other run of the same length:
    * - the same, with the string extracted as well (not yet keyed in)
      - 5 min 32 s for the three tissue loads in one thread, against
        4 min 18 s without it, side by side
+   * - comparator, bias and current_dac, and pga_ota with every finger a
+       device (ss_cold, 1 kOhm)
+     - 127.6 s, against 90.8 s with the OTA's schematic, side by side
+   * - the same with the OTA's fingers merged (ss_cold, 1 kOhm)
+     - 86.4 s, against 86.7 s with the OTA's schematic, side by side
+   * - comparator, bias, current_dac, pga_ota, cm_amp and h_bridge, the
+       last three with their fingers merged (tt, 1 kOhm)
+     - 88.2 s, against 82.6 s with the last three's schematics, side by
+       side; keyed in
+   * - the same with the string's own extraction (ss_cold, 1 kOhm)
+     - 128.5 s, against 89.3 s without it, side by side; not keyed in
 
 The DAC's 506 extracted devices (250 that LVS matches, the rest its dummies) and 1,259 wiring
 capacitors doubled the run. KLU, which gives the same figures, takes back

@@ -108,9 +108,22 @@ Amplifier
   56.8 deg, still short of margin at the other corners. A 2.2 pF Miller
   capacitor restored 65 to 70 deg on the extracted OTA, but on the
   schematic it lowered the crossover and raised the readout error at
-  100 Ohm and ss_cold from 1.31 % to 1.59 %. Not yet fixed: the capacitor
-  stays at 1.47 pF and the OTA's layout stays out of the channel's runs
-  until its compensation holds both.
+  100 Ohm and ss_cold from 1.31 % to 1.59 %. The third attempt, on the
+  extracted OTA with every wiring capacitor removed in turn, showed the
+  tail's and D1/D2's wiring costing 14 deg at ff_hot and 0 dB (48.8 deg
+  against 62.8 deg with none), the nulling resistor already near its best
+  and the pole of XRZ with the STG1 node near the crossover. Fix: XM6 at
+  0.5 um instead of 1 um, a quarter of its gate on STG1, and two 21 um
+  Miller units (1.78 pF). ``pga_loop`` on the extracted OTA gives 70.6 deg
+  at tt and 62.5 deg at ff_hot; the readout error at 1 kOhm and ss_cold
+  rose from 1.30 % to 1.42 % on the schematic and 1.46 % with the OTA
+  extracted (one ``channel_tissue`` run each).
+- **The extracted OTA slowed the channel run by 41 %.** Magic's extraction
+  lists every finger as a device, about 130 an OTA against 13 in the
+  schematic. Fix: the OTA's netlist merges parallel fingers into one device
+  with m and mult (``write_netlist``), which gave the same readout figure to
+  the last digit and the schematic's run time (86.4 s against 86.7 s, side
+  by side, ss_cold, 1 kOhm).
 - **A 33 um Miller plate could not be drawn.** The kit's generator draws no
   MIM plate over 30 um, so LVS saw 30 um. Fix: two units in parallel.
 - **The string's unit could not keep its size in a drawable width.** The
@@ -276,6 +289,18 @@ Injector and common-mode loop
 - **False loop gain in the common-mode loop bench.** The two copies of
   Tian's method shared one supply feed, so the injected current of one
   moved the supply of the other. Fix: each copy has its own feed.
+- **Tail margins read through a schematic device name.** ``cm_loop`` and
+  ``pga_ota_dc`` read VDSAT from the tail device by its schematic name,
+  which the extracted netlists do not have. Fix: each bench holds a replica
+  of the tail at the tail's node voltages and reads VDSAT from it after a
+  second operating point; the common-mode figure at ss_cold was 63.522 mV
+  against 63.523 mV by name.
+- **The drawn common-mode amplifier lost 11.6 mV of tail margin.** Its pair
+  is drawn as two 1/2 fingers each for the common centroid, whose narrow
+  width raises their threshold and lowers the tail node: 51.96 mV at
+  ss_cold on the extracted block against 63.52 mV on the schematic, with
+  cm_phase_margin 57.98 deg against 59.20 deg. Both rows are met; not yet
+  widened.
 - **Start-up bench began from the wrong state.** With only the electrodes
   set by ``.ic`` the operating point failed at ss and ngspice fell back to a
   transient start from a state that had already left the rail. Fix: the

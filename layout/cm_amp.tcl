@@ -55,4 +55,5 @@ channel_row load $placed VDD n $y_next
 # TRACKS, SPINES AND PORTS
 route_tracks
 label_ports {VDD VSS IB CMS VMID OUT}
-finish_cell cm_amp
+label_nets {tail}
+finish_cell cm_amp true

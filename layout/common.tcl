@@ -36,7 +36,10 @@ proc finish_cell {name {netlist false}} {
 # which ngspice evaluates once instead of once a dummy. The flattened cell
 # also gives hundreds of capacitors of exactly 0 F, which kept ngspice's
 # time step near 1 ns in the open-electrode run, so capacitors under 1 aF
-# are left out. Written after the GDS and LEF, to build/layout/NAME.sim.spice.
+# are left out. A merged device also gets mult=m, the kit's count of
+# parallel devices in its mismatch term, so its random spread is that of
+# one device of the whole width, as in the schematic, rather than that of
+# one finger. Written after the GDS and LEF, to build/layout/NAME.sim.spice.
 proc write_netlist {name} {
     cellname rename $name ${name}_drawn
     flatten $name
@@ -52,6 +55,13 @@ proc write_netlist {name} {
     extract do aliases
     extract all
     ext2spice -o ../$name.sim.spice
+    set file [open ../$name.sim.spice r]
+    set text [read $file]
+    close $file
+    regsub -all -line {( M=([0-9]+))$} $text {\1 mult=\2} text
+    set file [open ../$name.sim.spice w]
+    puts -nonewline $file $text
+    close $file
 }
 
 # UNITS AND VIAS
@@ -381,6 +391,17 @@ proc label_ports {nets} {
         box [q [expr {$x - 0.2}]] [q [expr {$label_y($net) - 0.2}]] [q [expr {$x + 0.2}]] [q [expr {$label_y($net) + 0.2}]]
         label $net c m3
         port make $index
+    }
+}
+
+# Internal nets named on their spines, without a port, so that a bench can
+# read their voltages in the block's extracted netlist.
+proc label_nets {nets} {
+    global spine_x label_y
+    foreach net $nets {
+        set x $spine_x($net)
+        box [q [expr {$x - 0.2}]] [q [expr {$label_y($net) - 0.2}]] [q [expr {$x + 0.2}]] [q [expr {$label_y($net) + 0.2}]]
+        label $net c m3
     }
 }
 

@@ -80,4 +80,4 @@ channel_row p_switch $placed VDD n $y_next {VDD SRC ELP|ELN} {off_a|off_b}
 # TRACKS, SPINES AND PORTS
 route_tracks
 label_ports {VDD VSS PH BYP SRC SNK ELP ELN}
-finish_cell h_bridge
+finish_cell h_bridge true

@@ -45,8 +45,8 @@ set load_units {
 }
 set loads [centroid_row xm34 nfet_01v8_lvt 20 5 {a b} $load_units]
 set second {
-    {xm6_1 nfet_01v8 24 1 OUT STG1 VSS}
-    {xm6_2 nfet_01v8 24 1 VSS STG1 OUT}
+    {xm6_1 nfet_01v8 24 0.5 OUT STG1 VSS}
+    {xm6_2 nfet_01v8 24 0.5 VSS STG1 OUT}
     {xm11 nfet_01v8 3 10 CASC NB VSS}
     {xm13 nfet_01v8 3 10 VSS NB NB}
 }
@@ -55,7 +55,7 @@ lassign [grouped_row n [list [list $x_start 0.62 $loads] [list $second_start 0.6
     n_low n_high y_n n_top n_next
 
 # MILLER CAPACITOR
-# Two 19.1 um units right of the second stage, side by side, so the second
+# Two 21 um units right of the second stage, side by side, so the second
 # stage sees the same plate and routing on either. Each top plate (metal 4) is ZERO, so the bottom plate's
 # substrate capacitance falls on the output. The top plate drops through
 # via 3 below the bottom plate, clear of the MIM layer.
@@ -63,7 +63,7 @@ channel cap [expr {$n_next + 1.0}] 1 {OUT ZERO}
 set cap_next [channel_edge cap]
 set y_cap [expr {$cap_next + 4.0}]
 set x_cap [expr {[group_end $second_start 0.62 $second] + 4.0}]
-set cap_side 19.1
+set cap_side 21
 set cap_pitch [expr {$cap_side + 1.86}]
 foreach name {xcca xccb} {
     box [q $x_cap] [q $y_cap] [q $x_cap] [q $y_cap]
@@ -164,4 +164,5 @@ rect nwell [expr {$p_low - 1.2}] [expr {$y_p - 1.3}] [expr {$p_high + 1.2}] [exp
 # TRACKS, SPINES AND PORTS
 route_tracks
 label_ports {VDD VSS IB INP INN OUT}
-finish_cell pga_ota
+label_nets {TAIL}
+finish_cell pga_ota true

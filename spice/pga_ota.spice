@@ -44,13 +44,13 @@ XR4A S4 R4M VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ matches XR3A
 XR4B R4M VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ matches XR3B
 
 * SECOND STAGE
-XM6 OUT STG1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58  $ wide for gm, the output pole sets the margin
+XM6 OUT STG1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58  $ wide for gm, short so its gate loads STG1 little: the pole of XRZ with that node sits near the crossover
 
 * COMPENSATION
 XRZ STG1 ZERO VSS sky130_fd_pr__res_high_po_1p41 l=31.5  $ about 7.5 kOhm, a left-half-plane zero near the output pole
 * Two units of half the old plate each, so the layout can place them side
 * by side beside the second stage.
-XCCA ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1  $ about 0.74 pF, 1.47 pF for both, unity-gain crossover 23 to 31 MHz
-XCCB ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1  $ matches XCCA
+XCCA ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ about 0.89 pF, 1.78 pF for both, sized on the extracted OTA, whose TAIL and D1/D2 wiring cost 14 deg at ff_hot and 0 dB
+XCCB ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ matches XCCA
 
 .ends pga_ota

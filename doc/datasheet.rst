@@ -49,11 +49,12 @@ Block diagram
        in load mode, the mode taken from the logic (drawn)
    * - h_bridge
      - chops the DAC current through the electrodes at PH, bypasses the
-       skin while BYP is high
+       skin while BYP is high (drawn)
    * - cm_amp
-     - holds the electrode midpoint at VMID by trimming the sink
+     - holds the electrode midpoint at VMID by trimming the sink (drawn)
    * - pga
-     - two non-inverting Miller OTAs around one tapped res_high_po string,
+     - two non-inverting Miller OTAs (pga_ota, drawn) around one tapped
+       res_high_po string (pga_string, drawn, simulated as its schematic),
        0 to 32 dB in 8 dB steps
    * - demodulator
      - transmission-gate commutator at PH into a 2 MOhm and 30 pF
@@ -409,15 +410,17 @@ Area
 ----
 
 The areas of the comparator, the bias block, the current DAC, the PGA's
-OTA and its string are those of their drawn layouts (the LVS area of each
+OTA and its string, the common-mode amplifier and the H-bridge are those of
+their drawn layouts (the LVS area of each
 block's own configuration). The other blocks are not drawn, so their areas
 are estimates: twice the sum of their devices' gate, resistor body and
 capacitor areas (``scripts/device_area.py`` on the schematics), which
 leaves room for dummies, guard rings and wiring. The drawn blocks came to
-3.9 (bias), 4.2 (string), 4.4 (current DAC), 5.3 (comparator) and 8.9
-(OTA, whose pair and cascodes sit in wells of their own) times their device
-area with their wiring channels and dummy rings, so the estimates of the
-other blocks are likely low. The search logic's
+3.9 (bias), 4.2 (string), 4.4 (current DAC), 5.3 (comparator), 8.5
+(OTA, whose pair and cascodes sit in wells of their own), 21 (common-mode
+amplifier) and 114 (H-bridge, whose area is its taps and wiring) times
+their device area with their wiring channels and dummy rings, so the
+estimates of the other two blocks are likely low. The search logic's
 area is the routed result of the stock flow (``search_flow``, the sign-off
 run of commit 4707663).
 
@@ -433,7 +436,7 @@ run of commit 4707663).
      - 2 x 17,482
      - drawn layout
    * - pga_ota, two
-     - 2 x 2,826
+     - 2 x 2,954
      - 2 x 25,140
      - drawn layout
    * - pga_string
@@ -456,17 +459,21 @@ run of commit 4707663).
      - 2,160
      - 4,300
      - estimate
-   * - h_bridge and cm_amp
-     - 109
-     - 1,000
-     - estimate, set by wiring
+   * - h_bridge
+     - 26
+     - 2,959 (56.8 um by 52.1 um)
+     - drawn layout
+   * - cm_amp
+     - 88
+     - 1,832 (51.0 um by 35.9 um)
+     - drawn layout
    * - search logic
      - 1,640 of cells
      - 4,800 (69.0 um by 69.0 um)
      - routed by the stock flow
    * - total
      -
-     - about 0.37 mm2
+     - about 0.375 mm2
      - drawn and estimated
 
 Search logic

@@ -11,10 +11,12 @@ divided by the nominal gain and current, and it is not trimmed.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematic or the extracted layout. Unless a line says
-otherwise, the figures are from the sign-off run of commit 4707663 (``.ci/run``
-on a clean clone), in which the comparator, the bias block and the current
-DAC are simulated from their extracted layouts and every other block from
-its schematic with junction areas and estimated wire loads.
+otherwise, the figures are from the sign-off run of commit 8be6e25 (``.ci/run``
+on a clean clone), in which the comparator, the bias block, the current
+DAC, the PGA's OTA, the common-mode amplifier and the H-bridge are
+simulated from their extracted layouts and every other block (the PGA's
+string, the demodulator and the references) from its schematic with
+junction areas and estimated wire loads.
 
 Block diagram
 -------------
@@ -221,8 +223,9 @@ range does, would take eleven steps, 52 cycles.
 .. image:: plots/search_tissue_7071.png
 
 One search from reset at 7.07 kOhm in tissue mode, tt, from the sign-off run
-of commit 4707663 (``channel_tissue``, the comparator, bias and current DAC
-extracted, the rest schematic, the search logic co-simulated). The search
+of commit 8be6e25 (``channel_tissue``, the comparator, bias block, current
+DAC, OTA, common-mode amplifier and bridge extracted, the rest schematic,
+the search logic co-simulated). The search
 waits one dwell, the gain steps to 16 dB at CODE 0, and LOCK rises after
 the confirming dwell. The run ends 5.6 cycles after LOCK.
 
@@ -231,11 +234,15 @@ Electrical characteristics
 
 The worst figure of each row over the corners tt, ss_cold (ss, 1.62 V,
 -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
-resistors and capacitors), from the sign-off run of commit 4707663. The
+resistors and capacitors), from the sign-off run of commit 8be6e25. The
 table is written by ``scripts/characteristics_table.py`` from that run's
 folders (``make datasheet-plots``), and its last column names the netlist
-of each figure. The bias and DAC rows and comparator_alone_trip come from
-the blocks' own configurations, on their extracted layouts alone.
+of each figure. The rows bias_*, dac_*, bridge_*, pga_ota_*,
+string_ratio_error, cm_amp_* and comparator_alone_trip come from the
+blocks' own configurations, on their extracted layouts alone. The OTA's
+open-loop gain at ss_cold stays within 2 dB of unity from about 25 to
+75 MHz, so its first fall through 0 dB is at 76.6 MHz; its loop margin is
+judged in ``pga_loop``.
 
 .. include:: characteristics_table.rst
 
@@ -244,10 +251,11 @@ Readout error against load
 
 .. image:: plots/readout_vs_load.png
 
-Points are the transistor runs at the rows' loads (comparator, bias block
-and current DAC extracted, the rest schematic) and lines the model across
+Points are the transistor runs at the rows' loads (comparator, bias block,
+current DAC, OTA, common-mode amplifier and bridge extracted, the rest
+schematic) and lines the model across
 both ranges with the parameters that its bench measured at the same corner,
-both from the sign-off run of commit 4707663.
+both from the sign-off run of commit 8be6e25.
 
 Readout error budget
 --------------------
@@ -272,32 +280,39 @@ in the sum.
      - Mismatch, root-sum-square
      - Budget
    * - tt
-     - 1.03 % (100 Ohm, load mode)
-     - -0.52 to 0.57 %
-     - 0.53 %
-     - 0.78 %
-     - 1.82 %
+     - 1.18 % (100 Ohm, load mode)
+     - -0.58 to 0.49 %
+     - 0.41 %
+     - 0.71 %
+     - 1.89 %
    * - ss_cold
-     - 1.34 % (100 Ohm, load mode)
-     - -0.80 to 0.60 %
-     - 0.54 %
-     - 0.97 %
-     - 2.31 %
+     - 1.49 % (100 Ohm, load mode)
+     - -0.82 to 0.43 %
+     - 0.41 %
+     - 0.91 %
+     - 2.41 %
    * - ff_hot
-     - 0.87 % (100 Ohm, load mode)
-     - -0.33 to 0.57 %
-     - 0.53 %
-     - 0.78 %
-     - 1.65 %
+     - 1.01 % (100 Ohm, load mode)
+     - -0.39 to 0.52 %
+     - 0.41 %
+     - 0.66 %
+     - 1.67 %
 
 The channel runs are ``channel_tissue`` and ``channel_load``, the injector
 ``injector`` with the tissue-mode CODE 0 current at the compliance extreme,
-all with the comparator, bias block and current DAC extracted, and the
-gain ``pga_gain`` on the amplifier's schematic, in the sign-off run of
-commit 4707663. Every corner stays within the specification's 5 %, and
-tt and ff_hot within the 2 % stretch row, which ss_cold misses by 0.31
-points once mismatch is added. The model's draw of 10,000 parts at each
-corner from its own samples (``model``) was not finished in the run of 4707663, because the model bench timed out there.
+and the gain ``pga_gain`` at 32 dB, all with the comparator, bias block,
+current DAC, OTA, common-mode amplifier and bridge extracted and the
+string schematic, in the sign-off run of commit 8be6e25. Every corner
+stays within the specification's 5 %, and tt and ff_hot within the 2 %
+stretch row, which ss_cold misses by 0.41 points once mismatch is added.
+The larger Miller capacitor that gives the extracted OTA its phase margin
+raised the ss_cold figure from 2.23 % (the run of bcd1f29, OTA
+schematic); the amplifier's share at 32 dB is not yet reduced, and the
+item stays on the pending list. The model's draw of 10,000 parts at each
+corner from its own samples (``model``, same run) puts the worst part at
+2.04 % (tt), 2.50 % (ss_cold) and 1.79 % (ff_hot), each over every code,
+gain and mode at the load that puts the output in the middle of the
+window.
 
 Amplifier
 ---------
@@ -305,14 +320,14 @@ Amplifier
 .. image:: plots/pga_loop.png
 
 The differential loop gain of the amplifier at each gain step at tt
-(``pga_loop``, bias block extracted, the amplifier schematic, the sign-off
-run of commit 4707663). The phase margin is least at 0 dB and ff_hot.
+(``pga_loop``, bias block and OTA extracted, the string schematic, the
+sign-off run of commit 8be6e25). The phase margin is least at 0 dB and ff_hot.
 
 .. image:: plots/pga_noise.png
 
 The amplifier's input-referred noise at 32 dB at ss and 85 C
-(``pga_noise``, .noise, bias block extracted, the amplifier schematic, the
-sign-off run of commit 4707663).
+(``pga_noise``, .noise, bias block and OTA extracted, the string
+schematic, the sign-off run of commit 8be6e25).
 
 Comparator
 ----------
@@ -321,7 +336,7 @@ Comparator
 
 The input offset of the 30 fixed-seed samples of ``comparator_offset`` at
 tt, with the comparator and the bias block extracted (the sign-off run of
-commit 4707663). The row now samples tt, ss_cold and ff_hot, and the
+commit 8be6e25). The row now samples tt, ss_cold and ff_hot, and the
 largest sigma was at ff_hot.
 
 .. image:: plots/comparator_layout.png
@@ -367,13 +382,63 @@ Magic and KLayout and matches its schematic (250 devices, 9 ports). Each
 source unit carries two 27/18 lvt mirror devices in series (972 um2) for
 its matching at every corner, and those set the block's area.
 
+Amplifier layout
+----------------
+
+.. image:: plots/pga_ota_layout.png
+
+The PGA's OTA (``layout/pga_ota.tcl``), which the PGA places twice, is
+25,140 um2 by the LVS area of its own configuration. The lvt input pair is
+twenty 25/0.5 units a side in one row, ABBA and mirrored, with the cascodes
+(eight 25/1 units a side) in the same pattern in the row above, both rows
+in tight n-wells tied to TAIL. The lvt NMOS mirror loads are two 20/5 units
+each, ABBA between dummies, with their degeneration resistors ABBA between
+grounded dummies, and the PMOS mirror's 10/1 units sit symmetric about the
+diode. The two 21 um Miller units stand beside the second stage.
+
+.. image:: plots/pga_string_layout.png
+
+The tapped string (``layout/pga_string.tcl``) is 212.3 um by 313.4 um: one
+array of identical 5.73 by 3.19 um units, the P half left of the axis and
+the N half its mirror image, each run as a serpentine outwards from the
+centre tap inside a ring of shorted dummy units. The tap switches lie in a
+row under each half in tap order, mirrored, and the lead capacitors are
+mirrored under the halves.
+
+.. image:: plots/cm_amp_layout.png
+
+The common-mode amplifier (``layout/cm_amp.tcl``, 51.0 um by 35.9 um) has
+its pair as two 1/2 units a side, ABBA, its PMOS mirrors in one mirrored
+row so that the diodes and both outputs share one centroid, and its output
+sink mirror ABBA.
+
+.. image:: plots/h_bridge_layout.png
+
+The H-bridge (``layout/h_bridge.tcl``, 56.8 um by 52.1 um) is mirror
+symmetric about one axis: the source switches (four 5/0.35 lvt units a
+side), the sink switches (one 5/0.15 finger a side) and the overlap
+generators, each side's wiring to ELP or ELN the mirror image of the
+other's.
+
+Each of the four passes DRC in Magic and KLayout with no error, matches its
+schematic in Netgen, and has its LEF judged by sign-off's ``lef`` check
+(its own configuration of kind analog in ``signoff/``). The OTA, the
+common-mode amplifier and the bridge are simulated from their extracted
+layouts in every bench that holds them, from a flat Magic extraction with
+capacitance and with parallel fingers merged into one device with m and
+mult (``write_netlist`` in ``layout/common.tcl``). The string is simulated
+as its schematic: its own extraction made a channel run 44 % longer, which
+CI's time does not yet allow.
+
 Power
 -----
 
-The channel draws 547.4 uW at tt excluding the load current, against the
+The channel draws 551.8 uW at tt excluding the load current, against the
 specification's 600 uW (``channel_tissue`` and ``channel_load`` at every
-load, the comparator, bias block and current DAC extracted, the rest
-schematic, the sign-off run of commit 4707663). The split by block
+load, the comparator, bias block, current DAC, OTA, common-mode amplifier
+and bridge extracted, the rest schematic, the sign-off run of commit
+8be6e25; 547.4 uW with the last three as schematics in the run of
+bcd1f29). The split by block
 below comes from the bias currents of the schematics at tt, not from a
 measurement, and its sum is within 1 % of the measured total.
 
@@ -422,7 +487,7 @@ amplifier) and 114 (H-bridge, whose area is its taps and wiring) times
 their device area with their wiring channels and dummy rings, so the
 estimates of the other two blocks are likely low. The search logic's
 area is the routed result of the stock flow (``search_flow``, the sign-off
-run of commit 4707663).
+run of commit 8be6e25).
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +551,7 @@ in every channel run. Its own checks are these:
    :header-rows: 1
 
    * - Check
-     - Result (the sign-off run of commit 4707663)
+     - Result (the sign-off run of commit 8be6e25)
    * - Reset test in Icarus, unknown outputs after reset
      - 0 unknown outputs over 165 samples
    * - cocotb bench around the model (``search_bench``): the six loads of

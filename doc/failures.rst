@@ -88,6 +88,13 @@ Benches
 - **The hold started last.** Its run of its own was queued after every
   other row's, so it set the end of the rows' phase. Fix: its rows stand
   first among the configuration's own rows.
+- **The hold still set the end of CI.** Own rows start only after every
+  locked row's runs, so the hold began 499 s into the rows' phase and,
+  with the OTA, common-mode amplifier and bridge extracted, took 963 s:
+  ``.ci/run`` of 096fc7a took 31.5 minutes against the 30 aimed at.
+  Fix: the hold rides in the typical corner's 100 Ohm run of
+  ``channel_load``, which the locked readout rows start among the first,
+  and the run of its own is gone.
 
 - **Control blocks that printed nothing.** ``{vdd}`` is not expanded
   inside ``.control``, and ``>`` there redirects output to a file. Fix:
@@ -118,6 +125,13 @@ Amplifier
   at tt and 62.5 deg at ff_hot; the readout error at 1 kOhm and ss_cold
   rose from 1.30 % to 1.42 % on the schematic and 1.46 % with the OTA
   extracted (one ``channel_tissue`` run each).
+- **The OTA's unity-gain figure jumped at ss_cold.** With the Miller zero
+  under the output pole, the open-loop gain into ``pga_ota_open``'s load
+  at ss_cold stays within 2 dB of unity from about 25 to 75 MHz (0.76 dB at
+  30 MHz, 2.09 dB at 50 MHz), so its first fall through 0 dB is at
+  76.6 MHz against 22.9 MHz at tt. Not yet changed: the row is met, and the
+  loop's margin, which that flat stretch sets, is judged in ``pga_loop``
+  (70.8 deg at ss_cold and 0 dB).
 - **The extracted OTA slowed the channel run by 41 %.** Magic's extraction
   lists every finger as a device, about 130 an OTA against 13 in the
   schematic. Fix: the OTA's netlist merges parallel fingers into one device

@@ -66,7 +66,7 @@ def search_state(channel, load_ohm, mode):
 
 
 def corner_params(run, corner):
-    files = sorted(glob.glob(os.path.join(run, "spec", "model", corner, "*.json")))
+    files = sorted(glob.glob(os.path.join(run, "spec", "model", corner, "model_params.json")))
     if len(files) != 1:
         raise ValueError(f"{run}: expected one parameter file of the model at {corner}, found {files}")
     return model.load_params(files[0])

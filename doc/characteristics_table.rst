@@ -1,4 +1,4 @@
-.. Written by scripts/characteristics_table.py from sign-off run of commit 8be6e25. Do not edit.
+.. Written by scripts/characteristics_table.py from sign-off run of commit cd7c375. Do not edit.
 
 .. list-table::
    :header-rows: 1

@@ -260,10 +260,12 @@ and is not built yet.
        leaves the window.
      - Rows lock_falls_tissue and lock_falls_load at every load and
        corner, and hold_lock_falls and hold_dwells, 40 dwells at 100 Ohm
-       in load mode at tt on transistors, in a ``channel_load`` run of
-       its own. A run that CI makes anyway could be told from the other
-       corners' only by its supply, so the hold is a row parameter and
-       costs one more 100 Ohm run at tt. The cocotb bench holds 40 dwells
+       in load mode at tt on transistors, riding in the 100 Ohm run of
+       ``channel_load`` at tt that the readout rows make anyway. The deck
+       tells that run from the other corners' by its load and its supply
+       (1.8 V), so any 100 Ohm run at 1.8 V, the crossings' too, holds as
+       well. A run of its own, as first built, started after every locked
+       row's run and set the end of CI. The cocotb bench holds 40 dwells
        at every state the range ends reach (``steady_holds``). The model's
        ``lock_loss_per_hour`` counts every fall.
    * - R18

@@ -13,10 +13,12 @@ Tissue mode injects 10 to 80 uApp for 1 kOhm to 50 kOhm, load mode 40 to
 analog block is hand-written SPICE on the kit's 1.8 V devices with
 `res_high_po` and `cap_mim_m3_1`, and the search logic is SystemVerilog,
 co-simulated in ngspice through `d_cosim` and Icarus. The comparator, the
-bias block and the current DAC are drawn in Magic, and every channel run
-simulates their extracted layouts. The PGA's OTA and its tapped string
-(`pga_string`) are drawn as well and pass their own configurations, and
-the channel's runs still take them as schematics.
+bias block, the current DAC, the PGA's OTA, the common-mode amplifier and
+the H-bridge are drawn in Magic, and every channel run simulates their
+extracted layouts. The PGA's tapped string (`pga_string`) is drawn as well
+and passes its own configuration, and the channel's runs still take it as
+its schematic, as they do the demodulator and the references, which are
+not drawn yet.
 
 LOCK means a settled reading inside the window for the CODE and gain shown.
 After every restart the search waits one dwell before it decides, and while
@@ -45,92 +47,122 @@ the logic, on the clock edge on which LOCK falls.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-9ca167d (2026-12-23), that is `signoff run` on `signoff/comparator.toml`
-and `signoff/hiprange_sense.toml` over the corners tt, ss_cold (ss, 1.62 V,
--20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
-resistors and capacitors). Both configurations end in `SIGNOFF PASS`, and
-`signoff/pending` is empty. The comparator is simulated from its extracted
-layout in every bench that holds it. Every other block is its schematic,
-with junction areas and estimated wire loads, and the search logic is
+cd7c375 (2026-12-23), that is `signoff run` on each configuration in
+`signoff/`: the channel's (`signoff/hiprange_sense.toml`, kind models) over
+the corners tt, ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors)
+and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), and one of kind
+analog for each of the seven drawn blocks. All eight end in
+`SIGNOFF PASS`. In every channel run the comparator, the bias block, the
+current DAC, the PGA's OTA, the common-mode amplifier and the H-bridge are
+simulated from their extracted layouts (Magic, capacitance only), and the
+PGA's string, the demodulator and the references from their schematics,
+with junction areas and estimated wire loads; the search logic is
 co-simulated. Each channel run starts from reset and ends 5.6 chopping
-cycles after LOCK rises, or after 52 cycles when it never locks. The
-readout error is taken against an ideal demodulation of a second copy of
-the bench skin model, over the last four whole cycles, which start at the
-second PH rise after LOCK. The channel runs use reltol 1e-3 and every other
-bench 1e-4.
+cycles after LOCK rises, or after 52 cycles when it never locks; the run at
+100 Ohm and tt holds 40 dwells more. The readout error is taken against an
+ideal demodulation of a second copy of the bench skin model, over four
+whole cycles from the second PH rise after LOCK. The channel runs use
+reltol 1e-3 and every other bench 1e-4.
 
 | Load | Mode | Settle cycles, tt (worst corner) | Readout error, tt (worst corner) | Power, tt |
 | --- | --- | --- | --- | --- |
-| 1 kOhm | tissue | 20.1 (20.1) | 1.05 % (1.43 %, ss_cold) | 547 uW |
-| 7.07 kOhm | tissue | 12.1 (12.1) | 0.16 % (0.41 %, ss_cold) | 547 uW |
-| 50 kOhm | tissue | 4.1 (4.1) | 0.03 % (0.24 %, ff_hot) | 547 uW |
-| 100 Ohm | load | 24.1 (24.1) | 1.06 % (1.47 %, ss_cold) | 547 uW |
-| 707 Ohm | load | 16.1 (16.1) | 0.09 % (0.38 %, ss_cold) | 547 uW |
-| 5 kOhm | load | 8.1 (8.1) | 0.14 % (0.38 %, ff_hot) | 547 uW |
+| 1 kOhm | tissue | 24.1 (24.1) | 1.17 % (1.47 %, ss_cold) | 551.8 uW |
+| 7.07 kOhm | tissue | 16.1 (16.1) | 0.15 % (0.29 %, ss_cold) | 551.8 uW |
+| 50 kOhm | tissue | 8.1 (8.1) | 0.02 % (0.22 %, ff_hot) | 551.7 uW |
+| 100 Ohm | load | 28.1 (28.1) | 1.18 % (1.49 %, ss_cold) | 551.8 uW |
+| 707 Ohm | load | 20.1 (20.1) | 0.11 % (0.30 %, ss_cold) | 551.8 uW |
+| 5 kOhm | load | 12.1 (12.1) | 0.18 % (0.34 %, ff_hot) | 551.8 uW |
 
 Limits: settling within 48 cycles, readout error within 5 % (stretch 2 %,
 met at every load and corner), power at most 600 uW at tt excluding the load
-current. With mismatch added, the readout budget in the datasheet comes to
-2.79 %.
+current. With 3-sigma mismatch added, the readout budget in the datasheet
+comes to 1.89 % (tt), 2.41 % (ss_cold) and 1.67 % (ff_hot); ss_cold is over
+the 2 % aimed at, and stays on the pending list.
+
+LOCK in these runs: in each of the 18 searches from reset at the rows'
+loads LOCK rose once and never fell (lock_falls 0), at 100 Ohm and tt it
+stayed high for 41.4 dwells without a fall, and in the six searches at
+ss_cold from a filter precharged to full scale it rose at most once and
+never fell, held CODE 0 and 8 dB where the load reads 2 % above VL, stepped
+past 0 dB where it reads 2 % below, and never rose with OVER set on a load
+2 % above VH.
 
 | Row | Limit | Worst figure (where) | Netlist | Status |
 | --- | --- | --- | --- | --- |
-| pga_noise | at most 40 nV/rtHz | 29.3 nV/rtHz (ss_cold, 85 C) | schematic | met (stretch 25 missed) |
-| pga_phase_margin | at least 55 deg | 61.5 deg (ff_hot, 0 dB) | schematic | met |
-| cm_phase_margin | at least 55 deg | 67.0 deg (ss_cold, 0 dB, CODE 0, load mode) | schematic | met |
-| cm_startup | at most 400 us | 12.5 us (ff_hot, from VDD) | schematic | met |
-| comparator_offset | sigma at most 1.5 mV | 0.73 mV (tt, 30 samples) | extracted layout | met |
+| pga_noise | at most 40 nV/rtHz | 29.4 nV/rtHz (ss_cold, 85 C) | bias and OTA extracted, string schematic | met (stretch 25 missed) |
+| pga_phase_margin | at least 55 deg | 62.5 deg (ff_hot, 0 dB) | bias and OTA extracted, string schematic | met |
+| cm_phase_margin | at least 55 deg | 58.0 deg (ss_cold, 0 dB, CODE 0, load mode) | channel netlist above | met |
+| cm_startup | at most 400 us | 18.0 us (ff_hot, from VDD) | channel netlist above | met |
+| comparator_offset | sigma at most 1.5 mV | 0.71 mV (ff_hot, 30 samples) | extracted layout | met |
 | comparator_noise | at most 0.4 mVrms | 0.085 mVrms (ff_hot, estimate from .noise) | extracted layout | met |
-| model_agreement | at most 1 pp | 0.137 pp (tt; 0.022 ss_cold, 0.125 ff_hot) | model against schematic, comparator extracted | met |
-| logic_bench | 0 failures | 0 (7 tests, 75 cases, 302 checks) | cocotb around the model | met |
-| logic_reset | 0 unknown outputs | 0 | Icarus | met |
+| model_agreement | at most 1 pp | 0.131 pp (tt; 0.055 ss_cold) | model against the channel netlist above | met |
+| logic_bench | 0 failures | 0 (10 tests, 221 cases, 1,218 checks) | cocotb around the model | met |
+| logic_reset | 0 unknown outputs | 0 (165 samples) | Icarus | met |
 | flow_violations | 0 | 0 (routing, antenna, KLayout DRC, slew, capacitance, fanout) | stock OpenROAD flow, sky130hd | met |
-| flow_setup_slack | at least 0 | 4,997.6 ns (slow corner, 5 % derate) | routed | met |
-| flow_hold_slack | at least 0 | 0.14 ns (fast corner, 5 % derate) | routed | met |
+| flow_setup_slack | at least 0 | 4,997.4 ns (slow corner, 5 % derate) | routed | met |
+| flow_hold_slack | at least 0 | 0.145 ns (fast corner, 5 % derate) | routed | met |
 
-In the OpenROAD flow the search logic is 197 cells, 1,932 um2 of cells on
-a die of 74.8 um by 74.8 um.
-
-The comparator's own configuration (`signoff/comparator.toml`, kind analog)
-passes: zero DRC errors in Magic and KLayout, an LVS match of 55 devices and
-9 ports, and its trip row at most 0.35 mV from the string's threshold at
-every corner on the extracted netlist. It is 82.2 um by 212.3 um
-(17,482 um2). The planted layout fault (one tail's drain wired to the other
-tail) is caught by LVS.
+In the OpenROAD flow the search logic is 170 cells, 1,640 um2 of cells on
+a die of 69.0 um by 69.0 um.
 
 Rows of the project's own configuration, kept from the design reviews:
 
 | Row | Limit | Worst figure (where) | Status |
 | --- | --- | --- | --- |
-| injector_error | at most 1 % | 0.45 % (ss_cold, every code and mode) | met |
-| injector_mismatch | 3 sigma within 1.5 % | mean -0.22 %, 3 sigma 1.16 % (tt, 30 samples) | met |
-| pga_gain_mismatch | sigma at most 0.33 % | 0.21 % (tt, 32 dB, 30 samples) | met |
-| pga_tail_margin | at least 50 mV | 66.9 mV (ss_cold) | met |
-| cm_tail_margin | at least 50 mV | 63.6 mV (ss_cold) | met |
-| comparator_trip_vl, comparator_trip_vh | within 3 mV | 0.36 mV, 0.35 mV (ff_hot, extracted comparator) | met |
-| offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 1.12 % (ss_cold) | met |
+| injector_error | at most 1 % | 0.27 % (ss_cold, every code and mode) | met |
+| injector_mismatch | 3 sigma band within 1.5 % | -0.82 to 0.43 % (ss_cold; tt and ff_hot inside, 30 samples each) | met |
+| pga_gain_mismatch | sigma at most 0.33 % | 0.138 % (ss_cold, 32 dB, 30 samples a corner) | met |
+| pga_tail_margin | at least 50 mV | 63.9 mV (ss_cold) | met |
+| cm_tail_margin | at least 50 mV | 52.0 mV (ss_cold, common-mode amplifier extracted) | met |
+| comparator_trip_vl, comparator_trip_vh | within 3 mV | 0.36 mV, 0.35 mV (ff_hot) | met |
+| offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 1.17 % (tt) | met |
 | open_over, open_lock | OVER set, LOCK low | OVER 1, LOCK 0 at every corner | met |
-| reset_current | at most 0.05 uA | 0.0002 uA (ff_hot) | met |
-| model_readout (worst of 8 codes, 5 gains, both modes, model) | at most 5 % | 1.57 % (ss_cold, load mode, CODE 7, 32 dB) | met |
+| reset_current | at most 0.05 uA | 0.00004 uA (ff_hot) | met |
+| hold_lock_falls, hold_dwells | no fall, at least 40 dwells | 0 falls, 41.4 dwells (tt, 100 Ohm) | met |
+| restart rows (seven) | LOCK once, no fall, CODE 0 at 8 dB, OVER above VH | all met (ss_cold, both modes) | met |
+| model_readout (worst of 8 codes, 5 gains, both modes, model) | at most 5 % | 1.56 % (ss_cold) | met |
+| model_nominal (blocks alone, tt) | at most 5 % | 1.19 % | met |
 
-The model's long records found no wrong dwell and no loss of LOCK at any
-corner, and of its 10,000 fixed-seed parts a corner every one read within
-5 %, the worst at 3.09 % (ss_cold); `doc/model.rst` gives them.
+Every netlist of these rows is the channel's above, except pga_tail_margin
+and pga_gain_mismatch (the PGA with its OTAs extracted) and
+comparator_trip (bias block and comparator extracted).
+
+Each drawn block's own configuration passes DRC in Magic and KLayout with no
+error, an LVS match, its LEF and its row on its extracted netlist at every
+corner:
+
+| Block | Size | Row | Worst figure (limit) |
+| --- | --- | --- | --- |
+| comparator | 82.2 um by 212.3 um | comparator_alone_trip | 0.35 mV (within 3 mV) |
+| bias | 410.3 um by 48.0 um | bias_output_error, bias_reference_mismatch | 0.22 % (at most 0.5 %), sigma 0.12 % (at most 0.2 %) |
+| current_dac | 344.5 um by 456.0 um | dac_current_error, dac_unit_mismatch | 0.094 % (at most 1 %), sigma 0.17 % (at most 0.22 %) |
+| pga_ota | 25,140 um2 | pga_ota_gain, pga_ota_unity_gain | 82.3 dB (at least 75), 18.6 MHz (at least 10) |
+| pga_string | 212.3 um by 313.4 um | string_ratio_error | 0.0015 % (at most 0.05 %) |
+| cm_amp | 51.0 um by 35.9 um | cm_amp_gm, cm_amp_offset | 28.0 to 29.2 uS (22 to 38), -2.95 mV (within 5 mV) |
+| h_bridge | 56.8 um by 52.1 um | bridge_overlap, bridge_switch_drop | 1.82 to 3.15 ns (0.5 to 10 ns), 130 mV (at most 140 mV) |
 
 The planted faults are all caught: the demodulator's phases swapped fails
 open_over, a DAC bit cell with one unit too few fails model_nominal, a
 search that locks on a reading above the window fails logic_bench, and the
-comparator's layout fault fails LVS in the analog configuration.
+comparator's and the DAC's layout faults fail LVS in their analog
+configurations.
 
-That `.ci/run` took 19.5 minutes on 8 cores with nothing else running. By
-the times its checks print, the comparator's configuration took about
-1.2 minutes, the rows of the models configuration 12.1 minutes and its
-three planted faults 5.9 minutes. A channel run takes 1 to 5 minutes on one
-core.
+That `.ci/run` took 24.9 minutes on 8 cores with nothing else running. By
+the times its checks print, the seven drawn blocks' configurations, run
+side by side, took under 2 minutes, the rows of the channel's
+configuration 19.5 minutes and its three planted faults 3.0 minutes. A
+channel run takes 1 to 3 minutes on one core, and the hold at 100 Ohm and
+tt 13 minutes. The run of 096fc7a, with the hold in a run of its own
+and the configurations one after another, took 31.5 minutes.
 
 The corner crossings that the sign-off corners leave out are recorded in
-`doc/crossings.rst`. The complete table of rows is printed by `.ci/run`, and
-`signoff/pending` lists every figure not met; it is empty at this commit.
+`doc/crossings.rst`; they were not rerun with the newly extracted blocks.
+The complete table of rows is printed by `.ci/run`. `signoff/pending`
+lists what is not met or not built yet: the drawn string is not yet in the
+channel's runs (its extraction made a channel run 44 % longer), its ratio
+with wire resistance extracted is 0.053 to 0.065 % against its row's
+0.05 %, and the readout budget at ss_cold is 2.41 % against the 2 % aimed
+at.
 
 ## Using it
 
@@ -176,7 +208,7 @@ picture, and the SKY130 kit under `$PDK_ROOT`.
 | `rtl/` | the search logic and its co-simulation wrapper |
 | `model/` | the channel model, its command bench, its decision records and the mismatch samples it draws parts from |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for the search logic |
-| `layout/` | the Magic scripts of the comparator, the bias block, the current DAC, the PGA's OTA and its string, each placing the kit's devices and writing its own routing and LEF, and the via, tap, device row, array and netlist procedures they share (`common.tcl`) |
+| `layout/` | the Magic scripts of the comparator, the bias block, the current DAC, the PGA's OTA and its string, the common-mode amplifier and the H-bridge, each placing the kit's devices and writing its own routing and LEF, and the via, tap, device row, array, label and netlist procedures they share (`common.tcl`) |
 | `benches/` | ngspice decks named as the rows name them |
 | `tests/` | logic tests, the cocotb bench of the search logic (`search_bench/`), the model's tests (`model/`), test inputs (`cases/`) and planted faults (`faults/`) |
 | `signoff/` | the sign-off configurations (the channel's, kind models, and one of kind analog for each drawn block), the locked limits and the pending list |

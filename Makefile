@@ -75,8 +75,8 @@ datasheet-plots: $(VENV)/bin/python
 
 # The drawn blocks with a layout key in signoff/hiprange_sense.toml are
 # simulated from their extracted layouts in every channel run, and the other
-# blocks from their schematics. The drawn string is not keyed yet.
-SIMULATED_LAYOUTS := comparator bias current_dac pga_ota cm_amp h_bridge
+# blocks from their schematics. The list is read from those keys.
+SIMULATED_LAYOUTS := $(shell sed -n 's|^layout = "build/layout/\(.*\)\.gds"$$|\1|p' signoff/hiprange_sense.toml)
 EXTRACTED := $(subst $(eval) ,$(comma) ,$(SIMULATED_LAYOUTS)) extracted, other blocks schematic
 
 # MAIN JOB

@@ -153,7 +153,10 @@ side by side, took under 2 minutes, the rows of the channel's
 configuration 19.5 minutes and its three planted faults 3.0 minutes. A
 channel run takes 1 to 3 minutes on one core, and the hold at 100 Ohm and
 tt 13 minutes. The run of 096fc7a, with the hold in a run of its own
-and the configurations one after another, took 31.5 minutes.
+and the configurations one after another, took 31.5 minutes. A last
+`.ci/run` on a clean clone of 54a0bed, which changed only how the Makefile
+lists the extracted blocks, ended in the same verdicts with every figure
+above the same to the digits shown, and took 22.7 minutes.
 
 The corner crossings that the sign-off corners leave out are recorded in
 `doc/crossings.rst`; they were not rerun with the newly extracted blocks.

@@ -1,5 +1,5 @@
 * channel_load: whole channel from reset, load mode
-.param vdd=1.8 mode=1 rload=707.1 tstop=10.6m trst=10u vos=0 precharge=0
+.param vdd=1.8 mode=1 rload=707.1 tstop=10.69m trst=100u vos=0 precharge=0
 + hold_dwells={rload == 100 && abs(vdd - 1.8) < 1m ? 40 : 0}
 
 * HOLD

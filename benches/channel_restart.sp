@@ -1,5 +1,5 @@
 * channel_restart: whole channel from reset with the filter precharged to full scale
-.param vdd=1.62 mode=0 restart_case=0 trst=10u vos=0 precharge=1 hold_dwells=3
+.param vdd=1.62 mode=0 restart_case=0 trst=100u vos=0 precharge=1 hold_dwells=3
 
 * LOADS
 * restart_case 0 reads 2 % below VL at CODE 0 and 0 dB, so the search must
@@ -21,7 +21,7 @@
 
 * The OVER case never locks. Its run of six dwells, the wait dwell and five
 * decisions, shows OVER held.
-.param tstop = {restart_case == 2 ? 4.81m : 10.6m}
+.param tstop = {restart_case == 2 ? 4.9m : 10.69m}
 
 .include ../spice/pga.spice
 .include ../spice/pga_string.spice

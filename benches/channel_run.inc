@@ -4,9 +4,14 @@
 * reset is released) and hold_dwells (dwells that the run goes on after LOCK).
 
 * SUPPLY AND REFERENCE
-Vsupply vdd_src 0 {vdd}
+* VDD and IREF rise together from zero over tramp, as at power-up, and the
+* transient starts from the all-zero state. A DC operating point would land
+* in the live state of every bias loop and hide a loop that starts dead.
+* Reset is released at trst, at least 50 us after the ramp.
+.param tramp=50u
+Vsupply vdd_src 0 pwl 0 0 {tramp} {vdd}
 Rsupply vdd_src vdd 0.5
-Iref vdd iref 10u
+Iref vdd iref pwl 0 0 {tramp} 10u
 
 * CLOCK, RESET AND MODE
 Vclk clk_src 0 pulse 0 {vdd} 25u 100n 100n 24.9u 50u
@@ -56,13 +61,13 @@ Coutp outp 0 2p
 Coutn outn 0 2p
 
 * FILTER PRECHARGE
-* With precharge=1, OUTP is held at VDD and OUTN at ground through 100 Ohm
-* until reset is released, the largest differential output, from which the
-* filter then falls freely. With precharge=0 both sources carry no current.
-* ngspice's .if stopped with a fatal error on this deck, so precharge scales
-* the hold instead.
+* With precharge=1, OUTP follows VDD up the ramp and OUTN is held at
+* ground, each through 100 Ohm, until reset is released. That is the
+* largest differential output, from which the filter then falls freely.
+* With precharge=0 both sources carry no current. ngspice's .if stopped
+* with a fatal error on this deck, so precharge scales the hold instead.
 Vprecharge precharge_on 0 pwl 0 {precharge} {trst} {precharge} {trst + 100n} 0
-Bprecharge_p outp 0 I = 10m*v(precharge_on)*(v(outp) - {vdd})
+Bprecharge_p outp 0 I = 10m*v(precharge_on)*(v(outp) - v(vdd))
 Bprecharge_n outn 0 I = 10m*v(precharge_on)*v(outn)
 
 * SKIN
@@ -75,6 +80,13 @@ Rp skin_b eln {0.8*rload}
 Cp skin_b eln {10u/(0.8*rload)}
 Cep elp 0 2p
 Cen eln 0 2p
+
+* CURRENT SENSE
+* The skin current's magnitude through a 5 us low-pass, in volts per uA,
+* so that the bridge's switching spikes do not count as current.
+Bsense sense_in 0 V = 1e6*abs(i(Vload))
+Rsense sense_in sense 5k
+Csense sense 0 1n
 
 * REFERENCE SKIN
 * A second copy of the skin model driven with 1 uA square current from PH,
@@ -105,7 +117,7 @@ Rdc_b ref_b 0 1g
 .control
 set num_threads=1
 save vdd_src i(vsupply) i(vload) outp outn ph lock over under
-+ gain0 gain1 gain2 c0 c1 c2 ref_a ref_b elp eln
++ gain0 gain1 gain2 c0 c1 c2 ref_a ref_b elp eln sense
 let half = vdd_v/2
 
 * TOLERANCE
@@ -237,6 +249,19 @@ if trst ge 300u
   meas tran reset_area integ load_abs from=200u to=trst
   let reset_current_ua = 1e6*reset_area/(trst - 200u)
   echo "reset_current_ua = $&reset_current_ua"
+end
+
+* CURRENT AFTER RESET
+* Time from the release of reset until the sensed skin current first
+* reaches 90 % of the CODE 0 current. It is measured only where the sensed
+* current gets there after the release, which open electrodes never let it.
+let t_release = trst
+let current_level = 0.9e6*unit_current
+let sense_after = v(sense)*(time gt t_release)
+if vecmax(sense_after) gt current_level
+  meas tran current_on when v(sense)=current_level rise=1 td=t_release
+  let current_start_us = 1e6*(current_on - trst)
+  echo "current_start_us = $&current_start_us"
 end
 
 * SETTLING

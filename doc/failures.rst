@@ -320,6 +320,48 @@ Injector and common-mode loop
   transient start from a state that had already left the rail. Fix: the
   amplifier outputs are set to the same rail as the electrodes.
 
+Start-up
+--------
+
+- **The current DAC started dead after a supply ramp.** The DAC's cascode
+  bias is a loop: ``pcas`` comes from the diode XMB1 and the sink XMB2,
+  whose gate ``ngate`` is set by the turn-around unit XPT, and XPT's
+  cascode took ``pcas``. With VDD and IREF ramped from zero over 50 us,
+  ``pcas`` sat near VDD with every cascode off, IB was pulled to 0 V and
+  ``ngate`` rose on leakage alone. At ss_cold the skin carried no current
+  until 6.7 ms, and 1 kOhm in tissue mode never locked within 52 cycles
+  (61.1 % readout error at the run's end, ``channel_tissue`` at ss_cold).
+  Every bench had started from a DC operating point, which lands in the
+  live state, so no row saw it. Fix: XPT's cascode gate is grounded. IB
+  at 0 V then turns XPT fully on, ``ngate`` rises and XMB2 pulls ``pcas``
+  down, so the loop has no zero-current state and no start-up device leaks
+  in operation. XPT carries about 1 % more than a unit, which only the
+  sink current follows. The same run locks in 24.1 cycles, with 90 % of
+  the CODE 0 current at the skin 36.6 us after reset release. On the
+  extracted DAC the worst dac_current_error is 0.090 % (0.094 % before)
+  and the dac_unit_mismatch sigma 0.170 % (``signoff/current_dac.toml``),
+  and at ss_cold injector_error is 0.234 % and the injector_mismatch band
+  -0.81 to 0.44 % (``injector``).
+- **Every other bias loop was read for a zero-current state.** We read the
+  bias block (its NMOS diode is forced by IREF, and the PMOS turn-around is
+  fed forward from an NMOS output), the OTA (XM0 and the cascode bias XM10
+  to XM13 are fed from IBN1 and IBN2), the common-mode amplifier (XMB from
+  IBP3), the comparator (XMD1 and XMD2 from IBP1 and IBP2), the bridge and
+  the string (logic only) and the demodulator and references (no bias).
+  None of them closes a bias loop, so none has a zero-current state. Only
+  the DAC's cascode bias did. Every channel run now starts from the ramp,
+  so a dead state would show in every row of the channel.
+- **The first start-up measure took a spike for current.** It looked for
+  half the CODE 0 current in the bare skin current, and with the DAC still
+  dead at ss_cold it read 25 us, a switching spike at the first PH edge.
+  Fix: the skin current's magnitude passes a 5 us low-pass in the bench
+  and the level is 90 % of the CODE 0 current.
+- **A current measure that found nothing voided the open-electrode run.**
+  The first start-up measure ran in every channel run, and with open
+  electrodes it found no crossing, which the sign-off takes as a failed
+  run. Fix: the measure is made only where the sensed current reaches its
+  level after reset release.
+
 Comparator
 ----------
 

@@ -89,11 +89,12 @@ set y_next [lindex [unit_array xn $sink_rows sink_unit 20 VSS p 0.9 $y_next] end
 # tissue-mode CODE 0 unit) below. Every cell's units are centred on XPT,
 # and so are the mode parts of bits 1 and 2; the base cell's and bit 0's
 # lean a third of a pitch the other way from their single unit. A unit is
-# its switch, its two mirror devices and its cascode.
+# its switch, its two mirror devices and its cascode, whose gate is pcas in
+# every unit but XPT.
 set source_nets {
-    B1 {SRC VSS} B3 {SRC mode_off} 01 {SRC c0_off} 03 {SRC a0_off}
-    11 {SRC c1_off} 13 {SRC a1_off} 21 {SRC c2_off} 23 {SRC a2_off}
-    D {IB VSS} T {ngate VSS}
+    B1 {SRC VSS pcas} B3 {SRC mode_off pcas} 01 {SRC c0_off pcas} 03 {SRC a0_off pcas}
+    11 {SRC c1_off pcas} 13 {SRC a1_off pcas} 21 {SRC c2_off pcas} 23 {SRC a2_off pcas}
+    D {IB VSS pcas} T {ngate VSS VSS}
 }
 set source_rows {
     {11 21 13 03 23}
@@ -110,8 +111,8 @@ proc source_unit {name unit} {
     if {$unit eq "-"} {
         lassign [lrepeat 8 dummy] supply select switched gate stacked mid cascode drain
     } else {
-        lassign [dict get $source_nets $unit] drain select
-        lassign [list VDD ~${name}_s IB ~${name}_m ~${name}_mid pcas] supply switched gate stacked mid cascode
+        lassign [dict get $source_nets $unit] drain select cascode
+        lassign [list VDD ~${name}_s IB ~${name}_m ~${name}_mid] supply switched gate stacked mid
     }
     return [list \
         [list ${name}_s pfet_01v8 4 0.5 $supply $select $switched] \

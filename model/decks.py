@@ -10,6 +10,7 @@ LOW_LOAD_OHM = 100.0
 COMPLIANCE_V = 0.25
 CHANNEL_CYCLES = 12
 WINDOW_CYCLES = 4
+RAMP_S = 50e-6                  # supply ramp of the whole-channel run
 
 
 # SHARED PIECES
@@ -22,10 +23,16 @@ def opening(title, setup, parents=()):
     return lines
 
 
-def supply(reference=True):
-    lines = ["Vsupply vdd 0 {vdd}"]
+def supply(reference=True, ramp=False):
+    """VDD and IREF, held or ramped from zero over RAMP_S as at power-up."""
+    if ramp:
+        lines = [f"Vsupply vdd 0 pwl 0 0 {RAMP_S:g} {{vdd}}"]
+        reference_line = f"Iref vdd iref pwl 0 0 {RAMP_S:g} 10u"
+    else:
+        lines = ["Vsupply vdd 0 {vdd}"]
+        reference_line = "Iref vdd iref 10u"
     if reference:
-        lines.append("Iref vdd iref 10u")
+        lines.append(reference_line)
     return lines
 
 
@@ -367,9 +374,10 @@ def comparator_noise_deck(setup):
 
 
 # WHOLE CHANNEL IN ONE STATE
-# The logic pins are held by sources, so no search runs. The readout is the
-# mean of OUTP - OUTN over the last four whole cycles, against an ideal
-# demodulation of a second copy of the skin model driven with 1 uA from PH.
+# The logic pins are held by sources, so no search runs, and the supply
+# rises from zero as at power-up. The readout is the mean of OUTP - OUTN
+# over the last four whole cycles, against an ideal demodulation of a
+# second copy of the skin model driven with 1 uA from PH.
 def channel_deck(setup, load_ohm, mode, code, step):
     stop = CHANNEL_CYCLES * CHOP_PERIOD_S
     window = stop - WINDOW_CYCLES * CHOP_PERIOD_S
@@ -377,7 +385,7 @@ def channel_deck(setup, load_ohm, mode, code, step):
     nominal = nominal_current_a(mode, code) * 10 ** (0.4 * step)
     lines = opening(f"channel held at {load_ohm:g} Ohm, {MODES[mode]} mode, CODE {code}, step {step}",
                     setup, parents=("pga", "pga_string", "channel"))
-    lines += [f".param rload={load_ohm:g}", *supply(), ".option klu"]
+    lines += [f".param rload={load_ohm:g}", *supply(ramp=True), ".option klu"]
     lines += driven("mode", "{vdd}" if mode else "0")
     lines += driven("ph", phase_source()) + driven("stb", strobe_source()) + driven("byp", "0")
     lines += [line for bit in range(3)
@@ -392,7 +400,7 @@ def channel_deck(setup, load_ohm, mode, code, step):
     body = ["save outp outn ph copy_a copy_b vdd",
             "option reltol=1e-3",
             f"tran 0.5u {stop:.6g} 0 10u",
-            "let phase_sign = 2*(v(ph) gt v(vdd)[0]/2) - 1",
+            "let phase_sign = 2*(v(ph) gt vecmax(v(vdd))/2) - 1",
             "let out_diff = v(outp) - v(outn)",
             "let copy_demod = (v(copy_a) - v(copy_b))*phase_sign",
             f"meas tran out_area integ out_diff from={window:.6g} to={stop:.6g}",

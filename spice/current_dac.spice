@@ -73,7 +73,15 @@ XMB1 pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 as=0.29 ad=0.29 ps=2
 XMB2 pcas ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ a quarter of a sink unit, about 1.2 uA
 
 * turn-around, one source unit into one sink unit
-XPT ngate IB pcas VSS VDD dac_punit
+* Its cascode gate is grounded, which leaves the loop through pcas no
+* zero-current state. With the cascode gate at pcas, a supply ramp left pcas
+* near VDD with every cascode off, IB at 0 V and ngate on leakage alone, and
+* at ss_cold the DAC stayed dead for 6.7 ms. Now IB at 0 V turns XPT fully
+* on, ngate rises and XMB2 pulls pcas down. In operation XPT's cascode sits
+* in triode under ngate, its mirror keeps 0.36 V (ss_cold) to 0.71 V
+* (ff_hot) over VDSAT, and it carries about 1 % more than a unit. Only the
+* sink current follows it, and the common-mode amplifier trims that.
+XPT ngate IB VSS VSS VDD dac_punit
 XND ngate ngate VSS dac_nunit
 
 * selects

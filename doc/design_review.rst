@@ -369,3 +369,36 @@ left the readout error at 7.07 kOhm and tt at 0.140883 % and cut that run
 from 88 s to 58 s (one ngspice run each, beside each other); the script's
 netlist, whose wiring capacitance is within 0.2 % of signoff's, gives
 0.14095 %.
+
+Review of the drawn blocks
+--------------------------
+
+The channel with six leaves extracted was run from a supply ramp, as a
+chip starts, and its loops were read within 3 dB of their crossings. R27
+and R28, the common-mode loop with the drawn string, come with the string
+in the channel and are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - With VDD and IREF ramped from zero over 50 us, the DAC's cascode
+       bias held its zero-current state for 6.7 ms at ss_cold, and 1 kOhm
+       and 7.07 kOhm in tissue mode never locked within 52 cycles.
+     - serious
+     - XPT's cascode gate is grounded, so IB at 0 V turns the turn-around
+       on and the cascode bias loop has no zero-current state. Every
+       channel run starts from the ramp with reset released 50 us after
+       it. The other bias loops were read and none has such a state
+       (design failures, start-up).
+     - Every channel run, and rows startup_current_tissue and
+       startup_current_load (90 % of the CODE 0 current at the skin within
+       one chopping cycle of reset release, every corner and row load);
+       dac_current_error and dac_unit_mismatch on the extracted DAC,
+       injector_error and injector_mismatch.

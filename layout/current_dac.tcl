@@ -13,7 +13,8 @@ set x_start [expr {[spines {
 
 # SELECTS, SINK SWITCHES AND CASCODE BIAS
 # The input and AND gates, the sink switches and the cascode bias's nfet in
-# one nfet row, and the gates' pfets with the cascode bias diode over it.
+# one nfet row, and the gates' pfets with the cascode bias diode and the
+# start-up device over it.
 set gap 1.2
 set n_devices {}
 set p_devices {}
@@ -39,7 +40,7 @@ foreach {part select} {
     lappend n_devices [list xs$part nfet_01v8 2 0.15 SNK $select n$part]
 }
 lappend n_devices {xmb2 nfet_01v8 1 4 pcas ngate VSS}
-lappend p_devices {xmb1 pfet_01v8_lvt 1 12 pcas pcas VDD}
+lappend p_devices {xmb1 pfet_01v8_lvt 1 12 pcas pcas VDD} {xsu pfet_01v8 1 1 ngate IB pcas}
 
 set y_n 10.0
 lassign [row_nets $n_devices VSS] below above
@@ -89,12 +90,11 @@ set y_next [lindex [unit_array xn $sink_rows sink_unit 20 VSS p 0.9 $y_next] end
 # tissue-mode CODE 0 unit) below. Every cell's units are centred on XPT,
 # and so are the mode parts of bits 1 and 2; the base cell's and bit 0's
 # lean a third of a pitch the other way from their single unit. A unit is
-# its switch, its two mirror devices and its cascode, whose gate is pcas in
-# every unit but XPT.
+# its switch, its two mirror devices and its cascode.
 set source_nets {
-    B1 {SRC VSS pcas} B3 {SRC mode_off pcas} 01 {SRC c0_off pcas} 03 {SRC a0_off pcas}
-    11 {SRC c1_off pcas} 13 {SRC a1_off pcas} 21 {SRC c2_off pcas} 23 {SRC a2_off pcas}
-    D {IB VSS pcas} T {ngate VSS VSS}
+    B1 {SRC VSS} B3 {SRC mode_off} 01 {SRC c0_off} 03 {SRC a0_off}
+    11 {SRC c1_off} 13 {SRC a1_off} 21 {SRC c2_off} 23 {SRC a2_off}
+    D {IB VSS} T {ngate VSS}
 }
 set source_rows {
     {11 21 13 03 23}
@@ -111,8 +111,8 @@ proc source_unit {name unit} {
     if {$unit eq "-"} {
         lassign [lrepeat 8 dummy] supply select switched gate stacked mid cascode drain
     } else {
-        lassign [dict get $source_nets $unit] drain select cascode
-        lassign [list VDD ~${name}_s IB ~${name}_m ~${name}_mid] supply switched gate stacked mid
+        lassign [dict get $source_nets $unit] drain select
+        lassign [list VDD ~${name}_s IB ~${name}_m ~${name}_mid pcas] supply switched gate stacked mid cascode
     }
     return [list \
         [list ${name}_s pfet_01v8 4 0.5 $supply $select $switched] \

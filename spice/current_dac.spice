@@ -73,15 +73,16 @@ XMB1 pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 as=0.29 ad=0.29 ps=2
 XMB2 pcas ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ a quarter of a sink unit, about 1.2 uA
 
 * turn-around, one source unit into one sink unit
-* Its cascode gate is grounded, which leaves the loop through pcas no
-* zero-current state. With the cascode gate at pcas, a supply ramp left pcas
-* near VDD with every cascode off, IB at 0 V and ngate on leakage alone, and
-* at ss_cold the DAC stayed dead for 6.7 ms. Now IB at 0 V turns XPT fully
-* on, ngate rises and XMB2 pulls pcas down. In operation XPT's cascode sits
-* in triode under ngate, its mirror keeps 0.36 V (ss_cold) to 0.71 V
-* (ff_hot) over VDSAT, and it carries about 1 % more than a unit. Only the
-* sink current follows it, and the common-mode amplifier trims that.
-XPT ngate IB VSS VSS VDD dac_punit
+XPT ngate IB pcas VSS VDD dac_punit
+
+* start-up
+* The cascode bias is a loop with a zero-current state: pcas near VDD turns
+* every cascode off, IB falls to 0 V and ngate is left to leakage, which at
+* ss_cold after a supply ramp held the DAC dead for 6.7 ms. XSU then sees
+* pcas over IB by a whole threshold and feeds ngate, and XMB2 pulls pcas
+* down. In operation IB sits 0.12 to 0.17 V above pcas, and 0.04 to 0.27 V
+* under ngate, so XSU is off with either end as its source.
+XSU ngate IB pcas VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ regular threshold for little leakage, small, it only has to beat leakage
 XND ngate ngate VSS dac_nunit
 
 * selects

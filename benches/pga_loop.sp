@@ -98,6 +98,36 @@ if fc_cm > 0
   meas ac phx_cm find ph_cm at=fc_cm
   let pm_cm = 180 + phx_cm
 end
+
+* MARGINS NEAR THE CROSSING
+* The least of 180 + phase over every frequency where the loop gain lies
+* within 3 dB of unity, with the band's edges interpolated, because a flat
+* stretch near 0 dB can take more phase than the crossing itself shows.
+foreach loop dm cm
+  let db_now = db_{$loop}
+  let ph_now = ph_{$loop}
+  let near = 1000
+  let index = 1
+  while index < length(db_now)
+    let db_low = db_now[index - 1]
+    let db_high = db_now[index]
+    foreach level -3 3
+      if (db_low - $level)*(db_high - $level) < 0
+        let share = (db_low - $level)/(db_low - db_high)
+        let edge = 180 + ph_now[index - 1] + share*(ph_now[index] - ph_now[index - 1])
+        if edge < near
+          let near = edge
+        end
+      end
+    end
+    if abs(db_high) <= 3 & 180 + ph_now[index] < near
+      let near = 180 + ph_now[index]
+    end
+    let index = index + 1
+  end
+  let near_{$loop} = near
+end
+
 meas ac dc_dm find db_dm at=100
 meas ac dc_cm find db_cm at=100
 let phase_margin_deg = pm_dm
@@ -111,6 +141,21 @@ let fc_cm_mhz = fc_cm/1e6
 echo "fc_dm_mhz = $&fc_dm_mhz"
 echo "fc_cm_mhz = $&fc_cm_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+if near_dm < 1000
+  let pm_near_dm_deg = near_dm
+  echo "pm_near_dm_deg = $&pm_near_dm_deg"
+end
+if near_cm < 1000
+  let pm_near_cm_deg = near_cm
+  echo "pm_near_cm_deg = $&pm_near_cm_deg"
+end
+if near_dm < 1000 & near_cm < 1000
+  let phase_margin_near_deg = near_dm
+  if near_cm < near_dm
+    let phase_margin_near_deg = near_cm
+  end
+  echo "phase_margin_near_deg = $&phase_margin_near_deg"
+end
 wrdata loop.dat db_dm ph_dm
 .endc
 .end

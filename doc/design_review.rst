@@ -387,16 +387,39 @@ in the channel and are on the pending list.
      - Severity
      - Fix
      - Covered by
+   * - R25
+     - The extracted OTA's gain fell to +0.74 dB at 32 MHz, rose to
+       +2.1 dB and first crossed 0 dB at 76.6 MHz (ss_cold), so the
+       unity-gain row read 3.6 times the gain-bandwidth.
+     - serious
+     - ``pga_ota_open`` loads the OTA as the channel does, reads the
+       gain-bandwidth from the gain at 1 MHz and prints every crossing
+       and any rise. The Miller capacitance is 2.3 pF, XRZ 4.7 kOhm and
+       XM6 48/0.3, so the gain crosses 0 dB once at 20 dB a decade or
+       more. It still rises by up to 1.61 dB at 2.65 dB under unity
+       (ss_cold), which is on the pending list.
+     - Rows pga_ota_unity_gain (from the gain at 1 MHz), pga_ota_crossings
+       and pga_ota_gain_rise in ``signoff/pga_ota.toml`` on the extracted
+       OTA at every corner.
+   * - R26
+     - Within 3 dB of the PGA's crossing the phase left 52.8 deg at
+       ss_cold and 53.7 deg at ff_hot, while the crossing showed 62.5 deg.
+     - serious
+     - As R25. ``pga_loop`` prints the least margin within 3 dB of the
+       crossing beside the margin at it.
+     - Rows pga_margin_aim (60 deg at the crossing) and pga_margin_near
+       (55 deg within 3 dB) at every gain step and corner on the extracted
+       OTA, beside the locked pga_phase_margin.
    * - R29
      - With VDD and IREF ramped from zero over 50 us, the DAC's cascode
        bias held its zero-current state for 6.7 ms at ss_cold, and 1 kOhm
        and 7.07 kOhm in tissue mode never locked within 52 cycles.
      - serious
-     - XPT's cascode gate is grounded, so IB at 0 V turns the turn-around
-       on and the cascode bias loop has no zero-current state. Every
-       channel run starts from the ramp with reset released 50 us after
-       it. The other bias loops were read and none has such a state
-       (design failures, start-up).
+     - A start-up pfet XSU feeds ``ngate`` while IB is a threshold under
+       ``pcas``, so the cascode bias loop cannot hold its zero-current
+       state, and it is off in operation. Every channel run starts from
+       the ramp with reset released 50 us after it. The other bias loops
+       were read and none has such a state (design failures, start-up).
      - Every channel run, and rows startup_current_tissue and
        startup_current_load (90 % of the CODE 0 current at the skin within
        one chopping cycle of reset release, every corner and row load);

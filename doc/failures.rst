@@ -127,11 +127,37 @@ Amplifier
   extracted (one ``channel_tissue`` run each).
 - **The OTA's unity-gain figure jumped at ss_cold.** With the Miller zero
   under the output pole, the open-loop gain into ``pga_ota_open``'s load
-  at ss_cold stays within 2 dB of unity from about 25 to 75 MHz (0.76 dB at
-  30 MHz, 2.09 dB at 50 MHz), so its first fall through 0 dB is at
-  76.6 MHz against 22.9 MHz at tt. Not yet changed: the row is met, and the
-  loop's margin, which that flat stretch sets, is judged in ``pga_loop``
-  (70.8 deg at ss_cold and 0 dB).
+  at ss_cold stayed within 2 dB of unity from about 25 to 75 MHz (0.76 dB
+  at 30 MHz, 2.09 dB at 50 MHz), so its first fall through 0 dB was at
+  76.6 MHz against 21.5 MHz of gain-bandwidth read at 1 MHz, and the PGA's
+  loop kept only 50.0 to 53.4 deg within 3 dB of its crossing at 0 dB.
+  Fix: the bench loads the OTA as the channel does (the string and its
+  lead capacitor, the wires and the demodulator), reads the
+  gain-bandwidth from the gain at 1 MHz and prints every crossing, and
+  ``pga_loop`` prints the least margin within 3 dB of the crossing. The
+  Miller capacitance is 2.3 pF (two 24 um units), XRZ 4.7 kOhm
+  (l = 19 um) and XM6 48/0.3, which puts the zero just above the
+  crossover. The gain now falls through 0 dB once, at 20 to 27 dB a
+  decade, and the loop keeps 60.8 deg at its crossing and 58.7 deg within
+  3 dB of it at worst (ff_hot) on the extracted OTA. The lower
+  gain-bandwidth, 16.4 MHz at ss_cold against 21.5 MHz, raised the readout
+  error at 1 kOhm and ss_cold from 1.47 % to 1.73 % (``channel_tissue``).
+- **The OTA's gain still rises below unity.** Between 33 and 68 MHz the
+  gain rises again by up to 1.61 dB, to 2.65 dB under unity at ss_cold
+  (0.43 dB at ff_hot), so ``pga_ota_gain_rise`` is not met. The first
+  stage already lags about 35 deg at the 13 to 15 MHz crossover, more
+  than half of it in the degenerated mirror (about 2 pF of gate on MIR
+  against about 70 uS, a pole near 5 MHz), and only a zero below the
+  output pole wins that back, which flattens the gain. Five attempts on
+  the extracted OTA failed: a shorter XRZ alone (l = 6 to 10 um) gave a
+  monotonic gain but 38 to 41 deg at ff_hot and 0 dB; up to 3.6 pF of
+  Miller capacitance with XRZ at 5 to 9 um stayed at 50 deg or less at
+  ff_hot, because the lower crossover moves toward the mirror's pole; XM6
+  from 24 to 144 um wide and 0.25 to 0.5 um long moved the margin by
+  about 2 deg; Miller capacitance to D2 instead of STG1 gave under 31 deg
+  at 0 dB; and the sizes nearest the old ones brought the bump to 0.1 dB
+  under unity at ss_cold, one step from three crossings. The row stays on
+  the pending list with its best figure.
 - **The extracted OTA slowed the channel run by 41 %.** Magic's extraction
   lists every finger as a device, about 130 an OTA against 13 in the
   schematic. Fix: the OTA's netlist merges parallel fingers into one device
@@ -326,22 +352,26 @@ Start-up
 - **The current DAC started dead after a supply ramp.** The DAC's cascode
   bias is a loop: ``pcas`` comes from the diode XMB1 and the sink XMB2,
   whose gate ``ngate`` is set by the turn-around unit XPT, and XPT's
-  cascode took ``pcas``. With VDD and IREF ramped from zero over 50 us,
+  cascode takes ``pcas``. With VDD and IREF ramped from zero over 50 us,
   ``pcas`` sat near VDD with every cascode off, IB was pulled to 0 V and
   ``ngate`` rose on leakage alone. At ss_cold the skin carried no current
   until 6.7 ms, and 1 kOhm in tissue mode never locked within 52 cycles
   (61.1 % readout error at the run's end, ``channel_tissue`` at ss_cold).
   Every bench had started from a DC operating point, which lands in the
-  live state, so no row saw it. Fix: XPT's cascode gate is grounded. IB
-  at 0 V then turns XPT fully on, ``ngate`` rises and XMB2 pulls ``pcas``
-  down, so the loop has no zero-current state and no start-up device leaks
-  in operation. XPT carries about 1 % more than a unit, which only the
-  sink current follows. The same run locks in 24.1 cycles, with 90 % of
-  the CODE 0 current at the skin 36.6 us after reset release. On the
-  extracted DAC the worst dac_current_error is 0.090 % (0.094 % before)
-  and the dac_unit_mismatch sigma 0.170 % (``signoff/current_dac.toml``),
-  and at ss_cold injector_error is 0.234 % and the injector_mismatch band
-  -0.81 to 0.44 % (``injector``).
+  live state, so no row saw it. The first fix grounded XPT's cascode gate,
+  which removed the dead state but left XPT's mirror 0.36 to 0.71 V more
+  drain voltage than the units', so the sink ran 0.8 % over the source and
+  the common-mode amplifier's tail margin fell from 52.0 to 49.6 mV at
+  ss_cold, under its row's 50 mV (``cm_loop``). Fix: XPT keeps ``pcas``,
+  and a small regular pfet XSU from ``pcas`` to ``ngate`` with its gate
+  on IB feeds ``ngate`` while IB is a threshold under ``pcas``. In
+  operation IB is 0.11 to 0.17 V above ``pcas`` and XSU carries about
+  1e-20 A at every corner (schematic). The same run now locks in 24.1
+  cycles, with 90 % of the CODE 0 current at the skin 36.6 us after reset
+  release; the sink matches the source within 0.1 % again and the tail
+  margin is 51.96 mV. On the extracted DAC the worst dac_current_error is
+  0.094 % and the dac_unit_mismatch sigma 0.179 %
+  (``signoff/current_dac.toml``).
 - **Every other bias loop was read for a zero-current state.** We read the
   bias block (its NMOS diode is forced by IREF, and the PMOS turn-around is
   fed forward from an NMOS output), the OTA (XM0 and the cascode bias XM10

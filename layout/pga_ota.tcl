@@ -45,8 +45,8 @@ set load_units {
 }
 set loads [centroid_row xm34 nfet_01v8_lvt 20 5 {a b} $load_units]
 set second {
-    {xm6_1 nfet_01v8 24 0.5 OUT STG1 VSS}
-    {xm6_2 nfet_01v8 24 0.5 VSS STG1 OUT}
+    {xm6_1 nfet_01v8 24 0.3 OUT STG1 VSS}
+    {xm6_2 nfet_01v8 24 0.3 VSS STG1 OUT}
     {xm11 nfet_01v8 3 10 CASC NB VSS}
     {xm13 nfet_01v8 3 10 VSS NB NB}
 }
@@ -55,15 +55,16 @@ lassign [grouped_row n [list [list $x_start 0.62 $loads] [list $second_start 0.6
     n_low n_high y_n n_top n_next
 
 # MILLER CAPACITOR
-# Two 21 um units right of the second stage, side by side, so the second
-# stage sees the same plate and routing on either. Each top plate (metal 4) is ZERO, so the bottom plate's
-# substrate capacitance falls on the output. The top plate drops through
-# via 3 below the bottom plate, clear of the MIM layer.
+# Two units right of the second stage, side by side, so the second stage
+# sees the same plate and routing on either. Each top plate (metal 4) is
+# ZERO, so the bottom plate's substrate capacitance falls on the output. The
+# top plate drops through via 3 below the bottom plate, clear of the MIM
+# layer.
 channel cap [expr {$n_next + 1.0}] 1 {OUT ZERO}
 set cap_next [channel_edge cap]
 set y_cap [expr {$cap_next + 4.0}]
 set x_cap [expr {[group_end $second_start 0.62 $second] + 4.0}]
-set cap_side 21
+set cap_side 24
 set cap_pitch [expr {$cap_side + 1.86}]
 foreach name {xcca xccb} {
     box [q $x_cap] [q $y_cap] [q $x_cap] [q $y_cap]
@@ -88,14 +89,21 @@ foreach name {xcca xccb} {
 # XR3 and XR4 are two 20.7 um units of the 1.41 um generator each, ABBA
 # between grounded dummies, so both share one centroid; XRZ follows. The
 # lower ends of a pair join on metal 1, or on metal 2 across the other pair.
+# The channel above clears both the resistors and the Miller plates.
 set resistor_pitch 2.4
+set rz_length 19
+set resistors [list D 20.7 VSS A 20.7 S3 B 20.7 S4 B 20.7 VSS A 20.7 VSS D 20.7 VSS Z $rz_length ZERO]
 set y_res [expr {$cap_next + 2.5}]
 set pad_low [expr {$y_res + 1.08}]
 channel res_low [expr {$cap_next + 1.0}] 1 {STG1}
-set res_top [expr {$y_res + 31.5 + 3.08}]
+set longest 0
+foreach {kind length top_net} $resistors {
+    set longest [expr {max($longest, $length)}]
+}
+set res_top [expr {max($y_res + $longest + 3.08, $y_cap + $cap_side + 2.0)}]
 channel res_high [expr {$res_top + 2.2}] 1 {VSS S3 S4 ZERO}
 set position 0
-foreach {kind length top_net} {D 20.7 VSS A 20.7 S3 B 20.7 S4 B 20.7 VSS A 20.7 VSS D 20.7 VSS Z 31.5 ZERO} {
+foreach {kind length top_net} $resistors {
     set x0 [expr {$x_start + $position * $resistor_pitch + ($kind eq "Z" ? 1.0 : 0.0)}]
     set centre($position) [expr {$x0 + 0.705}]
     set pad_high [expr {$y_res + $length + 3.08}]

@@ -44,13 +44,19 @@ XR4A S4 R4M VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ matches XR3A
 XR4B R4M VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ matches XR3B
 
 * SECOND STAGE
-XM6 OUT STG1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 as=13.92 ad=13.92 ps=96.58 pd=96.58  $ wide for gm, short so its gate loads STG1 little: the pole of XRZ with that node sits near the crossover
+XM6 OUT STG1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58  $ wide for gm, 0.3 um so its gate adds little to STG1 and the pole of XRZ with that node stays damped
 
 * COMPENSATION
-XRZ STG1 ZERO VSS sky130_fd_pr__res_high_po_1p41 l=31.5  $ about 7.5 kOhm, a left-half-plane zero near the output pole
-* Two units of half the old plate each, so the layout can place them side
-* by side beside the second stage.
-XCCA ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ about 0.89 pF, 1.78 pF for both, sized on the extracted OTA, whose TAIL and D1/D2 wiring cost 14 deg at ff_hot and 0 dB
-XCCB ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ matches XCCA
+* XRZ puts the zero just above the crossover instead of under it, so the gain
+* falls through 0 dB once, at 20 dB a decade or more. The first stage already
+* lags about 35 deg at the crossover, more than half of it in the degenerated
+* mirror, so the zero cannot move higher: an XRZ short enough to keep the gain
+* monotonic leaves the loop under 55 deg at ff_hot. The gain therefore still
+* rises by up to 1.6 dB between 33 and 68 MHz, 2.6 dB under unity at ss_cold.
+XRZ STG1 ZERO VSS sky130_fd_pr__res_high_po_1p41 l=19  $ about 4.7 kOhm
+* Two units side by side beside the second stage, because the kit draws no
+* plate over 30 um.
+XCCA ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ about 1.15 pF, 2.3 pF for both, which with XRZ keeps 60 deg at ff_hot and 8 dB
+XCCB ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ matches XCCA
 
 .ends pga_ota

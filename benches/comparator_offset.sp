@@ -47,14 +47,16 @@ save v(out) v(vdd)
 
 * BINARY SEARCH
 * The trip point is the differential input where OUT flips after the strobe.
-* This includes the latch offset divided by the preamplifier gain. Ten
-* halvings of the 32 mV window leave 31 uV, a twentieth of the sigma.
-let low = 74m
-let high = 106m
+* This includes the latch offset divided by the preamplifier gain. Eight
+* halvings of the 8 mV window leave 31 uV, a twentieth of the sigma. The
+* window spans more than 5 sigma either side, and a sample outside it
+* gives no figure and fails the row.
+let low = 86m
+let high = 94m
 let step = 0
 let seen_high = 0
 let seen_low = 0
-while step < 10
+while step < 8
   let middle = (low + high)/2
   alterparam vdiff = $&middle
   reset
@@ -81,7 +83,7 @@ if seen_high and seen_low
   let offset_mv = 1000*((low + high)/2 - 90m)
   print offset_mv
 else
-  echo "error: no trip point between 74 and 106 mV"
+  echo "error: no trip point between 86 and 94 mV"
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 current DAC source current against Iu x (1 + CODE) at the tissue-mode compliance extreme
-.param vdd=1.8 code=0 mode=0 margins=0
+.param vdd=1.8 code=0 mode=0 margins=0 sweep=1
 
 .include ../spice/current_dac.spice
 
@@ -43,6 +43,10 @@ Ccheck op_check 0 1u
 * saturation margins of XPB1's mirror stack and cascode are printed.
 .csparam margins_on={margins}
 
+* With sweep=0 only tissue mode at CODE 0 is read, which is all that a
+* mismatch sample needs.
+.csparam sweep_all={sweep}
+
 .control
 set num_threads=1
 
@@ -51,10 +55,17 @@ set num_threads=1
 setplot const
 let op_check = 0
 
+set modes = ( 0 1 )
+set codes = ( 0 7 )
+if sweep_all = 0
+  set modes = ( 0 )
+  set codes = ( 0 )
+end
+
 set failures = 0
 set worst = 0
-foreach mode_now 0 1
-  foreach code_now 0 7
+foreach mode_now $modes
+  foreach code_now $codes
     alterparam mode = $mode_now
     alterparam code = $code_now
     reset
@@ -80,13 +91,15 @@ foreach mode_now 0 1
 end
 
 * FIGURES
-* Only when all four operating points converged.
+* Only when every operating point read converged.
 if $failures = 0
   echo "code0_tissue_error_pct = $error_0_0"
-  echo "code7_tissue_error_pct = $error_0_7"
-  echo "code0_load_error_pct = $error_1_0"
-  echo "code7_load_error_pct = $error_1_7"
-  echo "worst_error_pct = $worst"
+  if sweep_all = 1
+    echo "code7_tissue_error_pct = $error_0_7"
+    echo "code0_load_error_pct = $error_1_0"
+    echo "code7_load_error_pct = $error_1_7"
+    echo "worst_error_pct = $worst"
+  end
 end
 .endc
 .end

@@ -371,14 +371,15 @@ passes DRC in Magic and KLayout and matches its schematic (23 devices,
 
 .. image:: plots/current_dac_layout.png
 
-The current DAC (``layout/current_dac.tcl``) is 344.5 um by 456.0 um
-(157,078 um2). Its 35 source units are a five by seven array inside a ring
+The current DAC (``layout/current_dac.tcl``) is 344.5 um by 457.4 um
+(157,560 um2). Its 35 source units are a five by seven array inside a ring
 of dummy units, with the turn-around unit at the centre, the two reference
 units beside it, and every bit cell's units spread about the centre so
 that each whole cell shares the array's centroid. The 33 sink units are one
 row in a ring of dummies, centred on the sink diode. The selects, the sink
-switches and the cascode bias sit in two rows below. It passes DRC in
-Magic and KLayout and matches its schematic (250 devices, 9 ports). Each
+switches, the cascode bias and its start-up device sit in two rows below.
+It passes DRC in Magic and KLayout and matches its schematic (251 devices,
+9 ports). Each
 source unit carries two 27/18 lvt mirror devices in series (972 um2) for
 its matching at every corner, and those set the block's area.
 
@@ -388,13 +389,14 @@ Amplifier layout
 .. image:: plots/pga_ota_layout.png
 
 The PGA's OTA (``layout/pga_ota.tcl``), which the PGA places twice, is
-25,140 um2 by the LVS area of its own configuration. The lvt input pair is
+158.9 um by 151.1 um, 24,014 um2 by the LVS area of its own configuration. The lvt input pair is
 twenty 25/0.5 units a side in one row, ABBA and mirrored, with the cascodes
 (eight 25/1 units a side) in the same pattern in the row above, both rows
 in tight n-wells tied to TAIL. The lvt NMOS mirror loads are two 20/5 units
 each, ABBA between dummies, with their degeneration resistors ABBA between
 grounded dummies, and the PMOS mirror's 10/1 units sit symmetric about the
-diode. The two 21 um Miller units stand beside the second stage.
+diode. The two 24 um Miller units stand beside the second stage, and the
+nulling resistor ends the resistor row.
 
 .. image:: plots/pga_string_layout.png
 
@@ -481,7 +483,7 @@ block's own configuration). The other blocks are not drawn, so their areas
 are estimates: twice the sum of their devices' gate, resistor body and
 capacitor areas (``scripts/device_area.py`` on the schematics), which
 leaves room for dummies, guard rings and wiring. The drawn blocks came to
-3.9 (bias), 4.2 (string), 4.4 (current DAC), 5.3 (comparator), 8.5
+3.9 (bias), 4.2 (string), 4.4 (current DAC), 5.3 (comparator), 7.5
 (OTA, whose pair and cascodes sit in wells of their own), 21 (common-mode
 amplifier) and 114 (H-bridge, whose area is its taps and wiring) times
 their device area with their wiring channels and dummy rings, so the
@@ -501,8 +503,8 @@ run of commit cd7c375).
      - 2 x 17,482
      - drawn layout
    * - pga_ota, two
-     - 2 x 2,954
-     - 2 x 25,140
+     - 2 x 3,197
+     - 2 x 24,014
      - drawn layout
    * - pga_string
      - 15,674
@@ -513,8 +515,8 @@ run of commit cd7c375).
      - 32,600
      - estimate
    * - current_dac
-     - 35,530
-     - 157,078
+     - 35,531
+     - 157,560
      - drawn layout
    * - bias
      - 5,032
@@ -538,7 +540,7 @@ run of commit cd7c375).
      - routed by the stock flow
    * - total
      -
-     - about 0.375 mm2
+     - about 0.373 mm2
      - drawn and estimated
 
 Search logic

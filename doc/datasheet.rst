@@ -11,12 +11,13 @@ divided by the nominal gain and current, and it is not trimmed.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematic or the extracted layout. Unless a line says
-otherwise, the figures are from the sign-off run of commit cd7c375 (``.ci/run``
+otherwise, the figures are from the sign-off run of commit bf20291 (``.ci/run``
 on a clean clone), in which the comparator, the bias block, the current
 DAC, the PGA's OTA, the common-mode amplifier and the H-bridge are
 simulated from their extracted layouts and every other block (the PGA's
 string, the demodulator and the references) from its schematic with
-junction areas and estimated wire loads.
+junction areas and estimated wire loads. Every channel run of it starts
+from VDD and IREF ramped from zero.
 
 Block diagram
 -------------
@@ -48,7 +49,8 @@ Block diagram
      - cascoded mirror tree from IREF, 10 uA to each block (drawn)
    * - current_dac
      - binary PMOS source and NMOS sink, eight codes, four times the unit
-       in load mode, the mode taken from the logic (drawn)
+       in load mode, the mode taken from the logic, a start-up device on
+       its cascode bias (drawn)
    * - h_bridge
      - chops the DAC current through the electrodes at PH, bypasses the
        skin while BYP is high (drawn)
@@ -144,6 +146,42 @@ Ports
 The clock must not be stopped while RSTN is high, because PH would then hold
 a DC current through the skin. Hold RSTN low first.
 
+Power-up
+--------
+
+Hold RSTN low while VDD and IREF come up, and release it once both have
+settled. Every channel run of the sign-off starts as a chip does, with VDD
+and IREF ramped from zero over 50 us and reset released 50 us after the
+ramp, so every row of the channel is also a power-up test.
+
+The current DAC's cascode bias is a loop with a zero-current state, in
+which its cascode gate sits near VDD and every cascode is off. A small
+start-up pfet (XSU) feeds the loop while the DAC's reference node is a
+threshold under that gate, and it is off in operation (about 1e-20 A at
+every corner on the schematic). The other bias loops of the channel have
+no such state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Skin current at 90 % of CODE 0 after reset release
+     - Row limit
+   * - tissue
+     - 36.4 to 36.8 us
+     - 200 us, one chopping cycle
+   * - load
+     - 136.0 to 136.4 us
+     - 200 us, one chopping cycle
+
+The figures are the spread over the three corners and the rows' loads
+(rows startup_current_tissue and startup_current_load). The skin current
+is sensed through a 5 us low-pass, so the first figure is the first PH
+edge after reset release plus that filter. In load mode the DAC's mode is
+the logic's synchronised MODE, which reaches the DAC on the third clock
+edge after reset release, and the current reaches its load-mode level
+then.
+
 Reading
 -------
 
@@ -223,7 +261,7 @@ range does, would take eleven steps, 52 cycles.
 .. image:: plots/search_tissue_7071.png
 
 One search from reset at 7.07 kOhm in tissue mode, tt, from the sign-off run
-of commit cd7c375 (``channel_tissue``, the comparator, bias block, current
+of commit bf20291 (``channel_tissue``, the comparator, bias block, current
 DAC, OTA, common-mode amplifier and bridge extracted, the rest schematic,
 the search logic co-simulated). The search
 waits one dwell, the gain steps to 16 dB at CODE 0, and LOCK rises after
@@ -234,15 +272,18 @@ Electrical characteristics
 
 The worst figure of each row over the corners tt, ss_cold (ss, 1.62 V,
 -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
-resistors and capacitors), from the sign-off run of commit cd7c375. The
+resistors and capacitors), from the sign-off run of commit bf20291. The
 table is written by ``scripts/characteristics_table.py`` from that run's
 folders (``make datasheet-plots``), and its last column names the netlist
 of each figure. The rows bias_*, dac_*, bridge_*, pga_ota_*,
 string_ratio_error, cm_amp_* and comparator_alone_trip come from the
 blocks' own configurations, on their extracted layouts alone. The OTA's
-open-loop gain at ss_cold stays within 2 dB of unity from about 25 to
-75 MHz, so its first fall through 0 dB is at 76.6 MHz; its loop margin is
-judged in ``pga_loop``.
+gain-bandwidth is read from its open-loop gain at 1 MHz, into the load
+that the channel gives it (the string, its lead capacitor, the wires and
+the demodulator). The gain passes 0 dB once at every corner, but it rises
+again by up to 1.61 dB between 33 and 68 MHz, 2.65 dB under unity at
+ss_cold, which pga_ota_gain_rise does not allow, and that row is on the
+pending list.
 
 .. include:: characteristics_table.rst
 
@@ -255,7 +296,7 @@ Points are the transistor runs at the rows' loads (comparator, bias block,
 current DAC, OTA, common-mode amplifier and bridge extracted, the rest
 schematic) and lines the model across
 both ranges with the parameters that its bench measured at the same corner,
-both from the sign-off run of commit cd7c375.
+both from the sign-off run of commit bf20291.
 
 Readout error budget
 --------------------
@@ -280,37 +321,38 @@ in the sum.
      - Mismatch, root-sum-square
      - Budget
    * - tt
-     - 1.18 % (100 Ohm, load mode)
-     - -0.58 to 0.49 %
+     - 1.43 % (100 Ohm, load mode)
+     - -0.60 to 0.43 %
      - 0.41 %
-     - 0.71 %
-     - 1.89 %
+     - 0.73 %
+     - 2.16 %
    * - ss_cold
-     - 1.49 % (100 Ohm, load mode)
-     - -0.82 to 0.43 %
+     - 1.76 % (100 Ohm, load mode)
+     - -0.88 to 0.40 %
      - 0.41 %
-     - 0.91 %
-     - 2.41 %
+     - 0.97 %
+     - 2.72 %
    * - ff_hot
-     - 1.01 % (100 Ohm, load mode)
-     - -0.39 to 0.52 %
-     - 0.41 %
-     - 0.66 %
-     - 1.67 %
+     - 1.25 % (100 Ohm, load mode)
+     - -0.40 to 0.46 %
+     - 0.40 %
+     - 0.61 %
+     - 1.87 %
 
 The channel runs are ``channel_tissue`` and ``channel_load``, the injector
 ``injector`` with the tissue-mode CODE 0 current at the compliance extreme,
 and the gain ``pga_gain`` at 32 dB, all with the comparator, bias block,
 current DAC, OTA, common-mode amplifier and bridge extracted and the
-string schematic, in the sign-off run of commit cd7c375. Every corner
-stays within the specification's 5 %, and tt and ff_hot within the 2 %
-stretch row, which ss_cold misses by 0.41 points once mismatch is added.
-The larger Miller capacitor that gives the extracted OTA its phase margin
-raised the ss_cold figure from 2.23 % (the run of bcd1f29, OTA
-schematic); the amplifier's share at 32 dB is not yet reduced, and the
+string schematic, in the sign-off run of commit bf20291. Every corner
+stays within the specification's 5 %, and ff_hot within the 2 % stretch
+row, which tt misses by 0.16 points and ss_cold by 0.72 points once
+mismatch is added. The OTA's compensation, whose single crossing and
+margin within 3 dB of the crossing lowered the gain-bandwidth, raised the
+worst channel run at ss_cold from 1.49 % to 1.76 % (the run of cd7c375
+before it); the amplifier's share at 32 dB is not yet reduced, and the
 item stays on the pending list. The model's draw of 10,000 parts at each
 corner from its own samples (``model``, same run) puts the worst part at
-2.04 % (tt), 2.50 % (ss_cold) and 1.79 % (ff_hot), each over every code,
+2.25 % (tt), 2.78 % (ss_cold) and 1.99 % (ff_hot), each over every code,
 gain and mode at the load that puts the output in the middle of the
 window.
 
@@ -321,13 +363,40 @@ Amplifier
 
 The differential loop gain of the amplifier at each gain step at tt
 (``pga_loop``, bias block and OTA extracted, the string schematic, the
-sign-off run of commit cd7c375). The phase margin is least at 0 dB and ff_hot.
+sign-off run of commit bf20291). Each loop's margin is given at its
+crossing and as the least within 3 dB of it, because a flat stretch near
+0 dB would take phase that the crossing alone does not show. The worst of
+the five gain steps at each corner, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin at the crossing
+     - Least margin within 3 dB
+   * - tt
+     - 73.3 deg (8 dB)
+     - 70.5 deg (8 dB)
+   * - ss_cold
+     - 81.6 deg (0 dB)
+     - 77.0 deg (0 dB)
+   * - ff_hot
+     - 60.8 deg (8 dB)
+     - 58.7 deg (0 dB)
+
+The project's rows aim at 60 deg at the crossing and 55 deg within 3 dB,
+and the specification's limit is 55 deg at the crossing. The OTA's
+compensation is 2.3 pF of Miller capacitance with a 4.7 kOhm nulling
+resistor, which puts the zero just above the crossover, and the
+gain-bandwidth is 16.4 MHz (ss_cold) to 18.2 MHz (ff_hot). The lower
+gain-bandwidth raised the readout error at 1 kOhm and ss_cold from 1.47 %
+to 1.73 % against the compensation before it.
 
 .. image:: plots/pga_noise.png
 
 The amplifier's input-referred noise at 32 dB at ss and 85 C
 (``pga_noise``, .noise, bias block and OTA extracted, the string
-schematic, the sign-off run of commit cd7c375).
+schematic, the sign-off run of commit bf20291).
 
 Comparator
 ----------
@@ -336,7 +405,7 @@ Comparator
 
 The input offset of the 30 fixed-seed samples of ``comparator_offset`` at
 tt, with the comparator and the bias block extracted (the sign-off run of
-commit cd7c375). The row now samples tt, ss_cold and ff_hot, and the
+commit bf20291). The row now samples tt, ss_cold and ff_hot, and the
 largest sigma was at ff_hot.
 
 .. image:: plots/comparator_layout.png
@@ -439,7 +508,7 @@ The channel draws 551.8 uW at tt excluding the load current, against the
 specification's 600 uW (``channel_tissue`` and ``channel_load`` at every
 load, the comparator, bias block, current DAC, OTA, common-mode amplifier
 and bridge extracted, the rest schematic, the sign-off run of commit
-cd7c375; 547.4 uW with the last three as schematics in the run of
+bf20291; 547.4 uW with the last three as schematics in the run of
 bcd1f29). The split by block
 below comes from the bias currents of the schematics at tt, not from a
 measurement, and its sum is within 1 % of the measured total.
@@ -489,7 +558,7 @@ amplifier) and 114 (H-bridge, whose area is its taps and wiring) times
 their device area with their wiring channels and dummy rings, so the
 estimates of the other two blocks are likely low. The search logic's
 area is the routed result of the stock flow (``search_flow``, the sign-off
-run of commit cd7c375).
+run of commit bf20291).
 
 .. list-table::
    :header-rows: 1
@@ -553,7 +622,7 @@ in every channel run. Its own checks are these:
    :header-rows: 1
 
    * - Check
-     - Result (the sign-off run of commit cd7c375)
+     - Result (the sign-off run of commit bf20291)
    * - Reset test in Icarus, unknown outputs after reset
      - 0 unknown outputs over 165 samples
    * - cocotb bench around the model (``search_bench``): the six loads of

@@ -96,6 +96,22 @@ Benches
   ``channel_load``, which the locked readout rows start among the first,
   and the run of its own is gone.
 
+- **CI passed 200 core-minutes.** With every channel run started from the
+  supply ramp, the skin current sensed in every run and the recompensated
+  OTA, ``.ci/run`` on a clean clone of 0f1e885 took 200.5 core-minutes by
+  ``times`` and 29.4 minutes on 8 cores. At tt and 1 kOhm a
+  ``channel_tissue`` run with the ramp and the sense took 176 s with the
+  new OTA beside 174 s with the old one. With the old OTA and no sense it
+  took 170 s, and the run of 13d3e30 took 162 s, each beside other runs
+  that were not the same. The 40-dwell hold took 1,125 s. Fix: the comparator's
+  offset search runs eight halvings of an 8 mV window instead of ten of
+  32 mV, the same 31 uV step, and the DAC's mismatch samples read tissue
+  mode at CODE 0 alone, as the injector's do. Both rows gave the same
+  figures to the last digit (0.7060909 mV and 0.1793125 %).
+- **The CPU time printed zero.** ``times`` on the left of a pipe runs in a
+  subshell, which has waited for no child. Fix: its output goes to a file
+  from the script's own shell.
+
 - **Control blocks that printed nothing.** ``{vdd}`` is not expanded
   inside ``.control``, and ``>`` there redirects output to a file. Fix:
   parameters reach the control block through ``.csparam``, and comparisons

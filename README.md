@@ -18,7 +18,8 @@ the H-bridge are drawn in Magic, and every channel run simulates their
 extracted layouts. The PGA's tapped string (`pga_string`) is drawn as well
 and passes its own configuration, and the channel's runs still take it as
 its schematic, as they do the demodulator and the references, which are
-not drawn yet.
+not drawn yet. Every channel run starts as a chip does, from VDD and IREF
+ramped from zero, with reset released after the ramp.
 
 LOCK means a settled reading inside the window for the CODE and gain shown.
 After every restart the search waits one dwell before it decides, and while

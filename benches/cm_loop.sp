@@ -85,13 +85,13 @@ VV bv av dc 0 ac 1
 II 0 av dc 0 ac 0
 
 * TAIL REPLICA
-* The common-mode amplifier's tail, 8/2 with its source on ground, gate and
-* drain set in the control block to the tail's gate and drain voltages. Its
-* VDSAT is the tail's, read from its own operating point, so the bench
-* needs no device name inside the amplifier, whose extracted netlist has
-* none.
-Vrep_g rep_g 0 0
-Vrep_d rep_d 0 0
+* The common-mode amplifier's tail, 8/2 with its source on ground, its gate
+* and drain copied from the tail's by ideal buffers, so it loads nothing.
+* Its VDSAT is the tail's, read from the same operating point, and the
+* bench needs no device name inside the amplifier, whose extracted netlist
+* has none.
+Erep_g rep_g 0 xv.xcore.ib_cm 0 1
+Erep_d rep_d 0 xv.xcore.xcm.tail 0 1
 XREP rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2
 
 .control
@@ -108,12 +108,7 @@ echo "cm_out_ua = $&out_ua"
 
 * TAIL MARGIN
 * VDS of the common-mode amplifier's tail against the replica's VDSAT at the
-* same terminal voltages, after a second operating point.
-let tail_vgs = v(xv.xcore.ib_cm)
-let tail_vds = v(xv.xcore.xcm.tail)
-alter vrep_g dc = $&tail_vgs
-alter vrep_d dc = $&tail_vds
-op
+* same terminal voltages.
 let tail_vds = v(xv.xcore.xcm.tail)
 let tail_vdsat = @m.xrep.msky130_fd_pr__nfet_01v8[vdsat]
 if tail_vdsat gt 0

@@ -107,7 +107,15 @@ Benches
   offset search runs eight halvings of an 8 mV window instead of ten of
   32 mV, the same 31 uV step, and the DAC's mismatch samples read tissue
   mode at CODE 0 alone, as the injector's do. Both rows gave the same
-  figures to the last digit (0.7060909 mV and 0.1793125 %).
+  figures to the last digit (0.7060909 mV and 0.1793125 %). The next
+  clean-clone run, of 078bab7, still took 204.9 core-minutes and
+  30.6 minutes: its channel runs took 5 to 30 % longer each than the same
+  runs of 0f1e885 on the same machine, so this machine's speed alone moves
+  CI's figures by more than the cut. ``cm_loop`` then read its tail
+  replica through ideal buffers in the same operating point instead of a
+  second one (51.9589 mV against 51.9587 mV, phase margins equal), which
+  takes a sixth of each of its 63 runs. CI's CPU time stays on the pending
+  list until a run shows it within 200 core-minutes with room to spare.
 - **The CPU time printed zero.** ``times`` on the left of a pipe runs in a
   subshell, which has waited for no child. Fix: its output goes to a file
   from the script's own shell.

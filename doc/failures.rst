@@ -109,9 +109,9 @@ Benches
   mode at CODE 0 alone, as the injector's do. Both rows gave the same
   figures to the last digit (0.7060909 mV and 0.1793125 %). The next
   clean-clone run, of 078bab7, still took 204.9 core-minutes and
-  30.6 minutes: its channel runs took 5 to 30 % longer each than the same
-  runs of 0f1e885 on the same machine, so this machine's speed alone moves
-  CI's figures by more than the cut. ``cm_loop`` then read its tail
+  30.6 minutes: the same channel runs took from 13 % less to 32 % more
+  time than in the run of 0f1e885 on the same machine, so the run-to-run
+  spread of this machine moves CI's figures by more than the cut. ``cm_loop`` then read its tail
   replica through ideal buffers in the same operating point instead of a
   second one (51.9589 mV against 51.9587 mV, phase margins equal), which
   takes a sixth of each of its 63 runs. CI's CPU time stays on the pending

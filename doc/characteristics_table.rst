@@ -1,4 +1,4 @@
-.. Written by scripts/characteristics_table.py from sign-off run of commit cd7c375. Do not edit.
+.. Written by scripts/characteristics_table.py from the sign-off run of commit 95c2738. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -11,28 +11,28 @@
      - Limit
      - From
    * - readout_tissue
-     - 0.0156
-     - 0.0156 to 1.17
-     - 1.47
+     - 4.21e-03
+     - 9.33e-03 to 1.42
+     - 1.73
      - %
      - at most 5
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - readout_load
-     - 0.068
-     - 0.111 to 1.18
-     - 1.49
+     - 0.0271
+     - 0.163 to 1.43
+     - 1.76
      - %
      - at most 5
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - settle_tissue
-     - 8.08
-     - 8.08 to 24.1
+     - 8.13
+     - 8.13 to 24.1
      - 24.1
      - cycles
      - at most 48
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - settle_load
-     - 8.08
+     - 8.13
      - 12.1 to 28.1
      - 28.1
      - cycles
@@ -94,15 +94,29 @@
      - 
      - at most 0
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
+   * - startup_current_tissue
+     - 36.4
+     - 36.4 to 36.7
+     - 36.8
+     - us
+     - at most 200
+     - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
+   * - startup_current_load
+     - 136
+     - 136 to 136
+     - 136
+     - us
+     - at most 200
+     - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - offset_readout
-     - 1.01
-     - 1.17
-     - 1.17
+     - 1.25
+     - 1.44
+     - 1.44
      - %
      - at most 5
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - reset_current
-     - 1.43e-08
+     - 1.46e-08
      - 6.02e-07
      - 4.26e-05
      - uA
@@ -116,9 +130,9 @@
      - at most 1
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - injector_mismatch
-     - -0.815
-     - -0.576 to 0.486
-     - 0.516
+     - -0.875
+     - -0.602 to 0.43
+     - 0.462
      - %
      - at least -1.5 at most 1.5 (3sigma of 30 samples)
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
@@ -144,9 +158,9 @@
      - at most 1
      - extracted layout
    * - dac_unit_mismatch
-     - 0.115
-     - 0.137
-     - 0.17
+     - 0.11
+     - 0.135
+     - 0.179
      - %
      - at most 0.22 (sigma of 30 samples)
      - extracted layout
@@ -172,39 +186,67 @@
      - at most 40
      - bias and pga_ota extracted, the rest schematic
    * - pga_phase_margin
-     - 62.5
-     - 70.6 to 88.1
-     - 98.5
+     - 60.8
+     - 73.3 to 81
+     - 93
+     - deg
+     - at least 55
+     - bias and pga_ota extracted, the rest schematic
+   * - pga_margin_aim
+     - 60.8
+     - 73.3 to 81
+     - 93
+     - deg
+     - at least 60
+     - bias and pga_ota extracted, the rest schematic
+   * - pga_margin_near
+     - 58.7
+     - 70.5 to 78.7
+     - 89.8
      - deg
      - at least 55
      - bias and pga_ota extracted, the rest schematic
    * - pga_gain_mismatch
+     - 0.135
      - 0.136
      - 0.137
-     - 0.138
      - %
      - at most 0.33 (sigma of 30 samples)
      - pga_ota extracted, the rest schematic
    * - pga_tail_margin
-     - 63.9
+     - 63.8
      - 339
      - 632
      - mV
      - at least 50
      - bias and pga_ota extracted, the rest schematic
    * - pga_ota_gain
-     - 82.3
-     - 83.6
-     - 83.9
+     - 80.3
+     - 82.1
+     - 82.7
      - dB
      - at least 75
      - extracted layout
    * - pga_ota_unity_gain
-     - 18.6
-     - 22.9
-     - 76.6
+     - 16.4
+     - 17.5
+     - 18.2
      - MHz
      - at least 10
+     - extracted layout
+   * - pga_ota_crossings
+     - 1
+     - 1
+     - 1
+     - 
+     - at most 1
+     - extracted layout
+   * - pga_ota_gain_rise
+     - 0.427
+     - 1.13
+     - 1.61
+     - dB
+     - at most 0
      - extracted layout
    * - string_ratio_error
      - 2.20e-04
@@ -214,16 +256,16 @@
      - at most 0.05
      - extracted layout
    * - cm_phase_margin
-     - 58
-     - 65.4 to 94.6
-     - 97.2
+     - 57.2
+     - 64.7 to 94
+     - 96.9
      - deg
      - at least 55
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - cm_startup
-     - 1.25
-     - 1.25 to 15.5
-     - 18
+     - 1.29
+     - 1.29 to 15.5
+     - 17.9
      - us
      - at most 400
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
@@ -284,16 +326,16 @@
      - at most 3
      - extracted layout
    * - model_agreement
-     - 0.0549
-     - 0.131
-     - 0.131
+     - 0.0529
+     - 0.126
+     - 0.143
      - pp
      - at most 1
      - model, parameters from transistors (bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic)
    * - model_readout
-     - 1.02
-     - 1.19
-     - 1.56
+     - 1.26
+     - 1.44
+     - 1.82
      - %
      - at most 5
      - model, parameters from transistors (bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic)

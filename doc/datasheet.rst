@@ -11,7 +11,7 @@ divided by the nominal gain and current, and it is not trimmed.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematic or the extracted layout. Unless a line says
-otherwise, the figures are from the sign-off run of commit bf20291 (``.ci/run``
+otherwise, the figures are from the sign-off run of commit 95c2738 (``.ci/run``
 on a clean clone), in which the comparator, the bias block, the current
 DAC, the PGA's OTA, the common-mode amplifier and the H-bridge are
 simulated from their extracted layouts and every other block (the PGA's
@@ -261,9 +261,10 @@ range does, would take eleven steps, 52 cycles.
 .. image:: plots/search_tissue_7071.png
 
 One search from reset at 7.07 kOhm in tissue mode, tt, from the sign-off run
-of commit bf20291 (``channel_tissue``, the comparator, bias block, current
+of commit 95c2738 (``channel_tissue``, the comparator, bias block, current
 DAC, OTA, common-mode amplifier and bridge extracted, the rest schematic,
-the search logic co-simulated). The search
+the search logic co-simulated). The supply ramps up over the first
+50 us and reset is released at 100 us. The search
 waits one dwell, the gain steps to 16 dB at CODE 0, and LOCK rises after
 the confirming dwell. The run ends 5.6 cycles after LOCK.
 
@@ -272,7 +273,7 @@ Electrical characteristics
 
 The worst figure of each row over the corners tt, ss_cold (ss, 1.62 V,
 -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
-resistors and capacitors), from the sign-off run of commit bf20291. The
+resistors and capacitors), from the sign-off run of commit 95c2738. The
 table is written by ``scripts/characteristics_table.py`` from that run's
 folders (``make datasheet-plots``), and its last column names the netlist
 of each figure. The rows bias_*, dac_*, bridge_*, pga_ota_*,
@@ -296,7 +297,7 @@ Points are the transistor runs at the rows' loads (comparator, bias block,
 current DAC, OTA, common-mode amplifier and bridge extracted, the rest
 schematic) and lines the model across
 both ranges with the parameters that its bench measured at the same corner,
-both from the sign-off run of commit bf20291.
+both from the sign-off run of commit 95c2738.
 
 Readout error budget
 --------------------
@@ -343,7 +344,7 @@ The channel runs are ``channel_tissue`` and ``channel_load``, the injector
 ``injector`` with the tissue-mode CODE 0 current at the compliance extreme,
 and the gain ``pga_gain`` at 32 dB, all with the comparator, bias block,
 current DAC, OTA, common-mode amplifier and bridge extracted and the
-string schematic, in the sign-off run of commit bf20291. Every corner
+string schematic, in the sign-off run of commit 95c2738. Every corner
 stays within the specification's 5 %, and ff_hot within the 2 % stretch
 row, which tt misses by 0.16 points and ss_cold by 0.72 points once
 mismatch is added. The OTA's compensation, whose single crossing and
@@ -363,7 +364,7 @@ Amplifier
 
 The differential loop gain of the amplifier at each gain step at tt
 (``pga_loop``, bias block and OTA extracted, the string schematic, the
-sign-off run of commit bf20291). Each loop's margin is given at its
+sign-off run of commit 95c2738). Each loop's margin is given at its
 crossing and as the least within 3 dB of it, because a flat stretch near
 0 dB would take phase that the crossing alone does not show. The worst of
 the five gain steps at each corner, from the same run:
@@ -396,7 +397,7 @@ to 1.73 % against the compensation before it.
 
 The amplifier's input-referred noise at 32 dB at ss and 85 C
 (``pga_noise``, .noise, bias block and OTA extracted, the string
-schematic, the sign-off run of commit bf20291).
+schematic, the sign-off run of commit 95c2738).
 
 Comparator
 ----------
@@ -405,7 +406,7 @@ Comparator
 
 The input offset of the 30 fixed-seed samples of ``comparator_offset`` at
 tt, with the comparator and the bias block extracted (the sign-off run of
-commit bf20291). The row now samples tt, ss_cold and ff_hot, and the
+commit 95c2738). The row now samples tt, ss_cold and ff_hot, and the
 largest sigma was at ff_hot.
 
 .. image:: plots/comparator_layout.png
@@ -508,7 +509,7 @@ The channel draws 551.8 uW at tt excluding the load current, against the
 specification's 600 uW (``channel_tissue`` and ``channel_load`` at every
 load, the comparator, bias block, current DAC, OTA, common-mode amplifier
 and bridge extracted, the rest schematic, the sign-off run of commit
-bf20291; 547.4 uW with the last three as schematics in the run of
+95c2738; 547.4 uW with the last three as schematics in the run of
 bcd1f29). The split by block
 below comes from the bias currents of the schematics at tt, not from a
 measurement, and its sum is within 1 % of the measured total.
@@ -558,7 +559,7 @@ amplifier) and 114 (H-bridge, whose area is its taps and wiring) times
 their device area with their wiring channels and dummy rings, so the
 estimates of the other two blocks are likely low. The search logic's
 area is the routed result of the stock flow (``search_flow``, the sign-off
-run of commit bf20291).
+run of commit 95c2738).
 
 .. list-table::
    :header-rows: 1
@@ -622,7 +623,7 @@ in every channel run. Its own checks are these:
    :header-rows: 1
 
    * - Check
-     - Result (the sign-off run of commit bf20291)
+     - Result (the sign-off run of commit 95c2738)
    * - Reset test in Icarus, unknown outputs after reset
      - 0 unknown outputs over 165 samples
    * - cocotb bench around the model (``search_bench``): the six loads of

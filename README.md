@@ -48,37 +48,45 @@ the logic, on the clock edge on which LOCK falls.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-cd7c375 (2026-12-23), that is `signoff run` on each configuration in
+95c2738 (2026-12-24), that is `signoff run` on each configuration in
 `signoff/`: the channel's (`signoff/hiprange_sense.toml`, kind models) over
 the corners tt, ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors)
 and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), and one of kind
-analog for each of the seven drawn blocks. All eight end in
-`SIGNOFF PASS`. In every channel run the comparator, the bias block, the
+analog for each of the seven drawn blocks. The channel's and six of the
+drawn blocks' end in `SIGNOFF PASS`. The OTA's ends in `SIGNOFF OPEN`,
+because its open-loop gain rises again below unity (pga_ota_gain_rise, on
+the pending list). In every channel run the comparator, the bias block, the
 current DAC, the PGA's OTA, the common-mode amplifier and the H-bridge are
 simulated from their extracted layouts (Magic, capacitance only), and the
 PGA's string, the demodulator and the references from their schematics,
 with junction areas and estimated wire loads; the search logic is
-co-simulated. Each channel run starts from reset and ends 5.6 chopping
+co-simulated. Each channel run starts from VDD and IREF ramped from zero
+over 50 us, releases reset 50 us after the ramp, and ends 5.6 chopping
 cycles after LOCK rises, or after 52 cycles when it never locks; the run at
 100 Ohm and tt holds 40 dwells more. The readout error is taken against an
 ideal demodulation of a second copy of the bench skin model, over four
 whole cycles from the second PH rise after LOCK. The channel runs use
 reltol 1e-3 and every other bench 1e-4.
 
-| Load | Mode | Settle cycles, tt (worst corner) | Readout error, tt (worst corner) | Power, tt |
-| --- | --- | --- | --- | --- |
-| 1 kOhm | tissue | 24.1 (24.1) | 1.17 % (1.47 %, ss_cold) | 551.8 uW |
-| 7.07 kOhm | tissue | 16.1 (16.1) | 0.15 % (0.29 %, ss_cold) | 551.8 uW |
-| 50 kOhm | tissue | 8.1 (8.1) | 0.02 % (0.22 %, ff_hot) | 551.7 uW |
-| 100 Ohm | load | 28.1 (28.1) | 1.18 % (1.49 %, ss_cold) | 551.8 uW |
-| 707 Ohm | load | 20.1 (20.1) | 0.11 % (0.30 %, ss_cold) | 551.8 uW |
-| 5 kOhm | load | 12.1 (12.1) | 0.18 % (0.34 %, ff_hot) | 551.8 uW |
+| Load | Mode | Settle cycles, tt (worst corner) | Readout error, tt (worst corner) | Power, tt | Skin current after reset, tt (worst corner) |
+| --- | --- | --- | --- | --- | --- |
+| 1 kOhm | tissue | 24.1 (24.1) | 1.42 % (1.73 %, ss_cold) | 551.8 uW | 36.6 us (36.6 us) |
+| 7.07 kOhm | tissue | 16.1 (16.1) | 0.19 % (0.33 %, ss_cold) | 551.8 uW | 36.4 us (36.7 us) |
+| 50 kOhm | tissue | 8.1 (8.1) | 0.01 % (0.22 %, ff_hot) | 551.7 uW | 36.7 us (36.8 us) |
+| 100 Ohm | load | 28.1 (28.1) | 1.43 % (1.76 %, ss_cold) | 551.8 uW | 136.1 us (136.3 us) |
+| 707 Ohm | load | 20.1 (20.1) | 0.21 % (0.41 %, ss_cold) | 551.8 uW | 136.2 us (136.4 us) |
+| 5 kOhm | load | 12.1 (12.1) | 0.16 % (0.33 %, ff_hot) | 551.8 uW | 136.2 us (136.4 us) |
 
 Limits: settling within 48 cycles, readout error within 5 % (stretch 2 %,
 met at every load and corner), power at most 600 uW at tt excluding the load
-current. With 3-sigma mismatch added, the readout budget in the datasheet
-comes to 1.89 % (tt), 2.41 % (ss_cold) and 1.67 % (ff_hot); ss_cold is over
-the 2 % aimed at, and stays on the pending list.
+current, and the skin carrying 90 % of its CODE 0 current within one
+chopping cycle (200 us) of reset release. In load mode the DAC takes the
+synchronised MODE on the third clock edge after reset release, which sets
+that figure. The OTA's new compensation, which its gain and loop margins
+needed, raised the worst readout error from 1.49 % to 1.76 %. With
+3-sigma mismatch added, the readout budget in the datasheet comes to
+2.16 % (tt), 2.72 % (ss_cold) and 1.87 % (ff_hot); tt and ss_cold are over
+the 2 % aimed at, and stay on the pending list.
 
 LOCK in these runs: in each of the 18 searches from reset at the rows'
 loads LOCK rose once and never fell (lock_falls 0), at 100 Ohm and tt it
@@ -86,17 +94,17 @@ stayed high for 41.4 dwells without a fall, and in the six searches at
 ss_cold from a filter precharged to full scale it rose at most once and
 never fell, held CODE 0 and 8 dB where the load reads 2 % above VL, stepped
 past 0 dB where it reads 2 % below, and never rose with OVER set on a load
-2 % above VH.
+2 % above VH. Every one of these runs started from the supply ramp.
 
 | Row | Limit | Worst figure (where) | Netlist | Status |
 | --- | --- | --- | --- | --- |
 | pga_noise | at most 40 nV/rtHz | 29.4 nV/rtHz (ss_cold, 85 C) | bias and OTA extracted, string schematic | met (stretch 25 missed) |
-| pga_phase_margin | at least 55 deg | 62.5 deg (ff_hot, 0 dB) | bias and OTA extracted, string schematic | met |
-| cm_phase_margin | at least 55 deg | 58.0 deg (ss_cold, 0 dB, CODE 0, load mode) | channel netlist above | met |
+| pga_phase_margin | at least 55 deg | 60.8 deg (ff_hot, 8 dB) | bias and OTA extracted, string schematic | met |
+| cm_phase_margin | at least 55 deg | 57.2 deg (ss_cold, 0 dB, CODE 0, load mode) | channel netlist above | met |
 | cm_startup | at most 400 us | 18.0 us (ff_hot, from VDD) | channel netlist above | met |
 | comparator_offset | sigma at most 1.5 mV | 0.71 mV (ff_hot, 30 samples) | extracted layout | met |
 | comparator_noise | at most 0.4 mVrms | 0.085 mVrms (ff_hot, estimate from .noise) | extracted layout | met |
-| model_agreement | at most 1 pp | 0.131 pp (tt; 0.055 ss_cold) | model against the channel netlist above | met |
+| model_agreement | at most 1 pp | 0.143 pp (ff_hot; 0.126 tt, 0.053 ss_cold) | model against the channel netlist above | met |
 | logic_bench | 0 failures | 0 (10 tests, 221 cases, 1,218 checks) | cocotb around the model | met |
 | logic_reset | 0 unknown outputs | 0 (165 samples) | Icarus | met |
 | flow_violations | 0 | 0 (routing, antenna, KLayout DRC, slew, capacitance, fanout) | stock OpenROAD flow, sky130hd | met |
@@ -110,37 +118,44 @@ Rows of the project's own configuration, kept from the design reviews:
 
 | Row | Limit | Worst figure (where) | Status |
 | --- | --- | --- | --- |
+| startup_current_tissue, startup_current_load | at most 200 us | 36.8 us, 136.4 us (every corner and row load) | met |
+| pga_margin_aim (at the crossing) | at least 60 deg | 60.8 deg (ff_hot, 8 dB) | met, by 0.8 deg |
+| pga_margin_near (within 3 dB of the crossing) | at least 55 deg | 58.7 deg (ff_hot, 0 dB) | met |
 | injector_error | at most 1 % | 0.27 % (ss_cold, every code and mode) | met |
-| injector_mismatch | 3 sigma band within 1.5 % | -0.82 to 0.43 % (ss_cold; tt and ff_hot inside, 30 samples each) | met |
-| pga_gain_mismatch | sigma at most 0.33 % | 0.138 % (ss_cold, 32 dB, 30 samples a corner) | met |
-| pga_tail_margin | at least 50 mV | 63.9 mV (ss_cold) | met |
-| cm_tail_margin | at least 50 mV | 52.0 mV (ss_cold, common-mode amplifier extracted) | met |
+| injector_mismatch | 3 sigma band within 1.5 % | -0.88 to 0.40 % (ss_cold; tt and ff_hot inside, 30 samples each) | met |
+| pga_gain_mismatch | sigma at most 0.33 % | 0.137 % (ss_cold, 32 dB, 30 samples a corner) | met |
+| pga_tail_margin | at least 50 mV | 63.8 mV (ss_cold) | met |
+| cm_tail_margin | at least 50 mV | 52.0 mV (ss_cold, common-mode amplifier extracted) | met (60 mV aimed at, pending) |
 | comparator_trip_vl, comparator_trip_vh | within 3 mV | 0.36 mV, 0.35 mV (ff_hot) | met |
-| offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 1.17 % (tt) | met |
+| offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 1.44 % (tt) | met |
 | open_over, open_lock | OVER set, LOCK low | OVER 1, LOCK 0 at every corner | met |
 | reset_current | at most 0.05 uA | 0.00004 uA (ff_hot) | met |
 | hold_lock_falls, hold_dwells | no fall, at least 40 dwells | 0 falls, 41.4 dwells (tt, 100 Ohm) | met |
 | restart rows (seven) | LOCK once, no fall, CODE 0 at 8 dB, OVER above VH | all met (ss_cold, both modes) | met |
-| model_readout (worst of 8 codes, 5 gains, both modes, model) | at most 5 % | 1.56 % (ss_cold) | met |
-| model_nominal (blocks alone, tt) | at most 5 % | 1.19 % | met |
+| model_readout (worst of 8 codes, 5 gains, both modes, model) | at most 5 % | 1.82 % (ss_cold) | met |
+| model_nominal (blocks alone, tt) | at most 5 % | 1.44 % | met |
 
-Every netlist of these rows is the channel's above, except pga_tail_margin
-and pga_gain_mismatch (the PGA with its OTAs extracted) and
-comparator_trip (bias block and comparator extracted).
+Every netlist of these rows is the channel's above, except pga_tail_margin,
+pga_gain_mismatch and the two pga_margin rows (the PGA with its OTAs
+extracted) and comparator_trip (bias block and comparator extracted).
 
 Each drawn block's own configuration passes DRC in Magic and KLayout with no
-error, an LVS match, its LEF and its row on its extracted netlist at every
-corner:
+error, an LVS match and its LEF, and holds its rows on its extracted
+netlist at every corner, except the OTA's gain rise:
 
 | Block | Size | Row | Worst figure (limit) |
 | --- | --- | --- | --- |
 | comparator | 82.2 um by 212.3 um | comparator_alone_trip | 0.35 mV (within 3 mV) |
 | bias | 410.3 um by 48.0 um | bias_output_error, bias_reference_mismatch | 0.22 % (at most 0.5 %), sigma 0.12 % (at most 0.2 %) |
-| current_dac | 344.5 um by 456.0 um | dac_current_error, dac_unit_mismatch | 0.094 % (at most 1 %), sigma 0.17 % (at most 0.22 %) |
-| pga_ota | 25,140 um2 | pga_ota_gain, pga_ota_unity_gain | 82.3 dB (at least 75), 18.6 MHz (at least 10) |
+| current_dac | 344.5 um by 457.4 um | dac_current_error, dac_unit_mismatch | 0.094 % (at most 1 %), sigma 0.18 % (at most 0.22 %) |
+| pga_ota | 158.9 um by 151.1 um | pga_ota_gain, pga_ota_unity_gain (from the gain at 1 MHz), pga_ota_crossings | 80.3 dB (at least 75), 16.4 MHz (at least 10), 1 (at most 1) |
+| pga_ota | | pga_ota_gain_rise | 1.61 dB at ss_cold (at most 0), open |
 | pga_string | 212.3 um by 313.4 um | string_ratio_error | 0.0015 % (at most 0.05 %) |
 | cm_amp | 51.0 um by 35.9 um | cm_amp_gm, cm_amp_offset | 28.0 to 29.2 uS (22 to 38), -2.95 mV (within 5 mV) |
 | h_bridge | 56.8 um by 52.1 um | bridge_overlap, bridge_switch_drop | 1.82 to 3.15 ns (0.5 to 10 ns), 130 mV (at most 140 mV) |
+
+The OTA's open-loop bench holds the string and the demodulator as its
+load, from their schematics, which sign-off notes as devices in no layout.
 
 The planted faults are all caught: the demodulator's phases swapped fails
 open_over, a DAC bit cell with one unit too few fails model_nominal, a
@@ -148,25 +163,29 @@ search that locks on a reading above the window fails logic_bench, and the
 comparator's and the DAC's layout faults fail LVS in their analog
 configurations.
 
-That `.ci/run` took 24.9 minutes on 8 cores with nothing else running. By
-the times its checks print, the seven drawn blocks' configurations, run
-side by side, took under 2 minutes, the rows of the channel's
-configuration 19.5 minutes and its three planted faults 3.0 minutes. A
-channel run takes 1 to 3 minutes on one core, and the hold at 100 Ohm and
-tt 13 minutes. The run of 096fc7a, with the hold in a run of its own
-and the configurations one after another, took 31.5 minutes. A last
-`.ci/run` on a clean clone of 54a0bed, which changed only how the Makefile
-lists the extracted blocks, ended in the same verdicts with every figure
-above the same to the digits shown, and took 22.7 minutes.
+That `.ci/run` took 30.5 minutes on 8 cores with nothing else running and
+209.0 core-minutes of CPU time, which `.ci/run` prints at its end from
+bash's `times`. Two runs before it on the same machine, of 0f1e885 and
+078bab7, took 29.4 and 30.6 minutes and 200.5 and 204.9 core-minutes,
+although the later ones carried cuts that left every figure the same
+(the comparator's offset bench alone took 9.6 core-minutes against
+14.6): the same channel run took up to 32 % more or 13 % less time from
+one CI run to the next. Both figures are over the 30 minutes
+and 200 core-minutes aimed at, and stay on the pending list. A channel
+run takes 2 to 4 minutes on one core beside the others, and the hold at
+100 Ohm and tt 20 minutes.
 
 The corner crossings that the sign-off corners leave out are recorded in
-`doc/crossings.rst`; they were not rerun with the newly extracted blocks.
-The complete table of rows is printed by `.ci/run`. `signoff/pending`
-lists what is not met or not built yet: the drawn string is not yet in the
-channel's runs (its extraction made a channel run 44 % longer), its ratio
-with wire resistance extracted is 0.053 to 0.065 % against its row's
-0.05 %, and the readout budget at ss_cold is 2.41 % against the 2 % aimed
-at.
+`doc/crossings.rst`; they were not rerun with the newly extracted blocks,
+the start-up device or the new compensation. The complete table of rows is
+printed by `.ci/run`. `signoff/pending` lists what is not met or not built
+yet: the drawn string is not yet in the channel's runs (its extraction
+made a channel run 44 % longer and takes the common-mode loop under its
+limit), its ratio with wire resistance extracted is 0.053 to 0.065 %
+against its row's 0.05 %, the readout budget at tt and ss_cold is over
+the 2 % aimed at, the common-mode loop is measured in one bridge state
+only, the OTA's gain still rises below unity, and CI's time is over what
+is aimed at.
 
 ## Using it
 
@@ -178,7 +197,8 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make test` | Builds the logic and draws every drawn block's layout in Magic (`build/layout`), installs the Python packages of `requirements.txt` into `build/venv`, then runs the project's tests: the reset test and the directed test of the search logic in Icarus, a short co-simulation in ngspice, and the model's tests (pytest, `tests/model`). |
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on
-every configuration in `signoff/`, and prints `signoff/pending`.
+every configuration in `signoff/`, and prints `signoff/pending` and its own
+CPU time in core-minutes.
 
 Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and process ranges that the sign-off

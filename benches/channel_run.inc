@@ -126,6 +126,15 @@ let half = vdd_v/2
 * 0.03 points apart, for half the run time.
 option reltol=1e-3
 
+* TIME STEP
+* Any XSPICE device in a deck makes ngspice lower trtol for the whole
+* circuit from its default 7 to 1. xtrtol keeps the default, which every
+* deck without the logic uses. At tt, 1 kOhm, tissue mode the readout error
+* came to 1.7402 % with 1 and 1.7379 % with 7, the settling time and power
+* the same to five digits, and the run took 183 s against 102 s, side by
+* side.
+set xtrtol=7
+
 * END OF THE RUN
 * The run pauses when LOCK rises and ends 5.6 chopping cycles and
 * hold_dwells dwells later. The readout window below is the four whole

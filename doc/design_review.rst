@@ -394,10 +394,11 @@ in the channel and are on the pending list.
      - serious
      - ``pga_ota_open`` loads the OTA as the channel does, reads the
        gain-bandwidth from the gain at 1 MHz and prints every crossing
-       and any rise. The Miller capacitance is 2.3 pF, XRZ 4.7 kOhm and
-       XM6 48/0.3, so the gain crosses 0 dB once at 20 dB a decade or
-       more. It still rises by up to 1.61 dB at 2.65 dB under unity
-       (ss_cold), which is on the pending list.
+       and any rise. The mirror load is 8/1 and the cascodes 100/1, which
+       move the first stage's poles above the crossover, XRZ is about
+       1.5 kOhm and the Miller capacitance 3.1 pF, so the gain falls
+       monotonically through 0 dB once, at 20 dB a decade or more, at
+       every corner (design failures, amplifier).
      - Rows pga_ota_unity_gain (from the gain at 1 MHz), pga_ota_crossings
        and pga_ota_gain_rise in ``signoff/pga_ota.toml`` on the extracted
        OTA at every corner.

@@ -166,22 +166,47 @@ Amplifier
   3 dB of it at worst (ff_hot) on the extracted OTA. The lower
   gain-bandwidth, 16.4 MHz at ss_cold against 21.5 MHz, raised the readout
   error at 1 kOhm and ss_cold from 1.47 % to 1.73 % (``channel_tissue``).
-- **The OTA's gain still rises below unity.** Between 33 and 68 MHz the
-  gain rises again by up to 1.61 dB, to 2.65 dB under unity at ss_cold
-  (0.43 dB at ff_hot), so ``pga_ota_gain_rise`` is not met. The first
-  stage already lags about 35 deg at the 13 to 15 MHz crossover, more
-  than half of it in the degenerated mirror (about 2 pF of gate on MIR
-  against about 70 uS, a pole near 5 MHz), and only a zero below the
-  output pole wins that back, which flattens the gain. Five attempts on
-  the extracted OTA failed: a shorter XRZ alone (l = 6 to 10 um) gave a
-  monotonic gain but 38 to 41 deg at ff_hot and 0 dB; up to 3.6 pF of
-  Miller capacitance with XRZ at 5 to 9 um stayed at 50 deg or less at
-  ff_hot, because the lower crossover moves toward the mirror's pole; XM6
-  from 24 to 144 um wide and 0.25 to 0.5 um long moved the margin by
-  about 2 deg; Miller capacitance to D2 instead of STG1 gave under 31 deg
-  at 0 dB; and the sizes nearest the old ones brought the bump to 0.1 dB
-  under unity at ss_cold, one step from three crossings. The row stays on
-  the pending list with its best figure.
+- **The OTA's gain still rose below unity.** Between 33 and 68 MHz the
+  gain rose again by up to 1.61 dB, to 2.65 dB under unity at ss_cold
+  (0.43 dB at ff_hot), so ``pga_ota_gain_rise`` was not met. The first
+  stage lagged about 35 deg at the 13 to 15 MHz crossover, more than half
+  of it in the degenerated mirror (about 2 pF of gate on MIR against about
+  70 uS, a pole near 5 MHz), and only a zero below the output pole won
+  that back, which flattened the gain. Five attempts on the extracted OTA
+  failed: a shorter XRZ alone (l = 6 to 10 um) gave a monotonic gain but
+  38 to 41 deg at ff_hot and 0 dB; up to 3.6 pF of Miller capacitance
+  with XRZ at 5 to 9 um stayed at 50 deg or less at ff_hot, because the
+  lower crossover moved toward the mirror's pole; XM6 from 24 to 144 um
+  wide and 0.25 to 0.5 um long moved the margin by about 2 deg; Miller
+  capacitance to D2 instead of STG1 gave under 31 deg at 0 dB; and the
+  sizes nearest the old ones brought the bump to 0.1 dB under unity at
+  ss_cold, one step from three crossings. The sixth attempt moved the
+  poles instead of the zero. The mirror at 8/1 puts its pole near
+  100 MHz by gm over gate capacitance. On the schematic at ff_hot, with
+  the mirror at 8/1 and XRZ at 6 um, the phase lag beyond 90 deg at
+  18 MHz was 24.6 deg with the string and demodulator as load and
+  16.7 deg without; without load, quartering the cascodes' gate area
+  (100/0.5) took 6.8 deg of it, halving the pair 3.1 deg, halving the
+  mirror again 1.4 deg, and 1 pF from CASC to TAIL nothing. Fix: the mirror is 8/1 (``pga_noise`` 29.3 to 34.9 nV/rtHz
+  against 40), the cascodes 100/1 with the level shift at 0.6/1 (DC gain
+  77.1 dB at ff_hot against 75; 100/0.5 gave 73.8 dB), XRZ 5.5 um
+  (about 1.5 kOhm) and two 28 um Miller plates (3.1 pF). A grid of XRZ
+  and Miller sizes on the extracted OTA showed the trade that is left:
+  a longer XRZ or a smaller capacitor raises the margin within 3 dB of
+  the 0 dB crossing at ff_hot and flattens the gain through 0 dB at
+  ss_cold (6 um and 25 um: 49.3 deg and 20.4 dB a decade; 8 um and
+  26 um: 58.8 deg and 18.3 dB a decade), so the chosen pair holds both
+  with 56.4 deg and 20.1 dB a decade. The gain now falls monotonically
+  through 0 dB once at every corner (``pga_ota_open`` on the extracted
+  OTA, gain-bandwidth 12.6 MHz at ss_cold). The lower gain-bandwidth
+  raised the readout error at 1 kOhm from 1.42 % to 1.74 % at tt and
+  from 1.73 % to 2.05 % at ss_cold, and at 100 Ohm in load mode from
+  1.76 % to 2.07 % at ss_cold (``channel_tissue``, ``channel_load``), so
+  the 2 % stretch is missed at ss_cold; a run with the new mirror and
+  cascodes but the old XRZ and capacitor read 1.38 % at tt against
+  1.38 % for the old OTA, so the cost is the compensation's. A channel
+  run also took 10 % longer (158 s against 143 s at tt and 1 kOhm, side
+  by side).
 - **The extracted OTA slowed the channel run by 41 %.** Magic's extraction
   lists every finger as a device, about 130 an OTA against 13 in the
   schematic. Fix: the OTA's netlist merges parallel fingers into one device

@@ -36,14 +36,14 @@ start_cell pga_ota
 set x_start [expr {[spines {VDD VSS IB INP INN OUT TAIL MIR STG1 CASC NB D1 D2 S3 S4 ZERO} 1.0 0.9] + 2.0}]
 
 # NMOS ROW
-# The mirror loads XM3 and XM4 are two 20/5 units each, ABBA between
+# The mirror loads XM3 and XM4 are two 4/1 units each, ABBA between
 # dummies. The standard-threshold devices follow 2 um clear of the lvt
 # implant.
 set load_units {
     a {MIR MIR S3}
     b {STG1 MIR S4}
 }
-set loads [centroid_row xm34 nfet_01v8_lvt 20 5 {a b} $load_units]
+set loads [centroid_row xm34 nfet_01v8_lvt 4 1 {a b} $load_units]
 set second {
     {xm6_1 nfet_01v8 24 0.3 OUT STG1 VSS}
     {xm6_2 nfet_01v8 24 0.3 VSS STG1 OUT}
@@ -64,7 +64,7 @@ channel cap [expr {$n_next + 1.0}] 1 {OUT ZERO}
 set cap_next [channel_edge cap]
 set y_cap [expr {$cap_next + 4.0}]
 set x_cap [expr {[group_end $second_start 0.62 $second] + 4.0}]
-set cap_side 24
+set cap_side 28
 set cap_pitch [expr {$cap_side + 1.86}]
 foreach name {xcca xccb} {
     box [q $x_cap] [q $y_cap] [q $x_cap] [q $y_cap]
@@ -91,7 +91,7 @@ foreach name {xcca xccb} {
 # lower ends of a pair join on metal 1, or on metal 2 across the other pair.
 # The channel above clears both the resistors and the Miller plates.
 set resistor_pitch 2.4
-set rz_length 19
+set rz_length 5.5
 set resistors [list D 20.7 VSS A 20.7 S3 B 20.7 S4 B 20.7 VSS A 20.7 VSS D 20.7 VSS Z $rz_length ZERO]
 set y_res [expr {$cap_next + 2.5}]
 set pad_low [expr {$y_res + 1.08}]
@@ -125,7 +125,7 @@ stub res_low STG1 $centre(6) $pad_low
 # INPUT PAIR
 # XM1 (A) and XM2 (B) are twenty 25/0.5 units each in one row, ABBA in the
 # left half and mirrored in the right, so both share one centroid and every
-# drain faces both ways equally. The cascodes XM8 and XM9 are eight 25/1
+# drain faces both ways equally. The cascodes XM8 and XM9 are four 25/1
 # units each in the same pattern in the row above. Both wells are tied to
 # TAIL, and their capacitance to the substrate loads the tail node, so the
 # fingers are packed at the least gap that leaves room for the stubs and
@@ -142,8 +142,8 @@ set cascode_units {
     a {MIR CASC D1}
     b {STG1 CASC D2}
 }
-set cascodes [centroid_row xm89 pfet_01v8_lvt 25 1 {a b b a a b b a} $cascode_units]
-lappend cascodes {xm10 pfet_01v8_lvt 1.2 1 CASC CASC TAIL}
+set cascodes [centroid_row xm89 pfet_01v8_lvt 25 1 {a b b a} $cascode_units]
+lappend cascodes {xm10 pfet_01v8_lvt 0.6 1 CASC CASC TAIL}
 lassign [grouped_row cascode [list [list $x_start 0.62 $cascodes]] TAIL n 25 $pair_next] \
     cascode_low cascode_high y_cascode cascode_top cascode_next
 rect nwell [expr {$pair_low - 1.2}] [expr {$y_pair - 1.3}] [expr {$pair_high + 1.2}] [expr {$pair_top + 0.5}]

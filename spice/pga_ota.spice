@@ -18,9 +18,9 @@ XM2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 as=145 ad=145 ps=10
 * keeps the pair at about 0.13 V of VSD over the whole input range. That
 * drop is set so that the cascodes still keep 50 mV of saturation margin
 * at ff_hot with the input 140 mV under mid-supply, where TAIL is lowest.
-XM8 MIR CASC D1 TAIL sky130_fd_pr__pfet_01v8_lvt w=200 l=1 as=58 ad=58 ps=400.58 pd=400.58  $ L=1 for output resistance, W/L 200 for a small VSG
-XM9 STG1 CASC D2 TAIL sky130_fd_pr__pfet_01v8_lvt w=200 l=1 as=58 ad=58 ps=400.58 pd=400.58  $ matches XM8
-XM10 CASC CASC TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98  $ level shift, W/L sets the pair VSD
+XM8 MIR CASC D1 TAIL sky130_fd_pr__pfet_01v8_lvt w=100 l=1 as=29 ad=29 ps=200.58 pd=200.58  $ L=1 for output resistance; W/L 100, since its gate on D1 over its 1/gm is a pole of the signal path, and halving it won about 3 deg at ff_hot and 0 dB
+XM9 STG1 CASC D2 TAIL sky130_fd_pr__pfet_01v8_lvt w=100 l=1 as=29 ad=29 ps=200.58 pd=200.58  $ matches XM8
+XM10 CASC CASC TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 as=0.174 ad=0.174 ps=1.78 pd=1.78  $ level shift, W/L sets the pair VSD; half of the old 1.2 with the cascodes halved
 * The cascode gate current comes from IB, not from the load mirror. Taken
 * from MIR it stopped with the input at VDD, both cascodes shut off and the
 * amplifier stayed latched with its output high at ss and -20 C.
@@ -33,10 +33,12 @@ XM13 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=10 as=0.87 ad=0.87 ps=6.58 pd=6
 * its gm was 0.55 times the pair's and its flicker coefficient is eight times
 * the lvt pfet's. The lvt nfet has a third of that coefficient and a lower
 * VGS, and the freed headroom goes into source degeneration, which brings
-* the load's effective gm to about a fifth of the pair's. Both together
-* leave the loads about 7 nV/rtHz.
-XM3 MIR MIR S3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=5 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ 200 um2 for flicker, moderate inversion for a small VGS
-XM4 STG1 MIR S4 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=5 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ matches XM3
+* the load's effective gm to about a fifth of the pair's. The mirror's gate
+* capacitance over that gm is a pole-zero pair in the signal path: at 40/5
+* it sat near 5 MHz and made the open-loop gain rise again above the
+* crossover, so the devices are as small as the noise row allows.
+XM3 MIR MIR S3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ 8 um2 puts the mirror's pole near 100 MHz; its flicker takes pga_noise from 29 to 35 nV/rtHz
+XM4 STG1 MIR S4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ matches XM3
 * Each degeneration resistor is two 1.41 um units in series, drawn ABBA.
 XR3A S3 R3M VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ about 10 kOhm for both units, 0.18 V at 18 uA
 XR3B R3M VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ second unit of XR3
@@ -47,16 +49,16 @@ XR4B R4M VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ matches XR3B
 XM6 OUT STG1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58  $ wide for gm, 0.3 um so its gate adds little to STG1 and the pole of XRZ with that node stays damped
 
 * COMPENSATION
-* XRZ puts the zero just above the crossover instead of under it, so the gain
-* falls through 0 dB once, at 20 dB a decade or more. The first stage already
-* lags about 35 deg at the crossover, more than half of it in the degenerated
-* mirror, so the zero cannot move higher: an XRZ short enough to keep the gain
-* monotonic leaves the loop under 55 deg at ff_hot. The gain therefore still
-* rises by up to 1.6 dB between 33 and 68 MHz, 2.6 dB under unity at ss_cold.
-XRZ STG1 ZERO VSS sky130_fd_pr__res_high_po_1p41 l=19  $ about 4.7 kOhm
+* The gain must fall through 0 dB once, at 20 dB a decade or more, and the
+* loop at 0 dB keep 55 deg within 3 dB of its crossing at ff_hot. XRZ puts
+* its zero well above the crossover: a longer XRZ wins margin at ff_hot but
+* flattens the gain through 0 dB at ss_cold, where the resistor is highest
+* and the other poles lie highest. The Miller capacitance, the largest two
+* plates the kit draws, lowers the crossover until both hold.
+XRZ STG1 ZERO VSS sky130_fd_pr__res_high_po_1p41 l=5.5  $ about 1.5 kOhm, over 1/gm of XM6, so the zero is in the left half-plane and high
 * Two units side by side beside the second stage, because the kit draws no
 * plate over 30 um.
-XCCA ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ about 1.15 pF, 2.3 pF for both, which with XRZ keeps 60 deg at ff_hot and 8 dB
-XCCB ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ matches XCCA
+XCCA ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ about 1.6 pF, 3.1 pF for both, for a 12.6 MHz gain-bandwidth at ss_cold
+XCCB ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ matches XCCA
 
 .ends pga_ota

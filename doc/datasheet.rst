@@ -459,13 +459,13 @@ Amplifier layout
 .. image:: plots/pga_ota_layout.png
 
 The PGA's OTA (``layout/pga_ota.tcl``), which the PGA places twice, is
-158.9 um by 151.1 um, 24,014 um2 by the LVS area of its own configuration. The lvt input pair is
+158.9 um by 155.1 um, 24,650 um2 by the LVS area of its own configuration. The lvt input pair is
 twenty 25/0.5 units a side in one row, ABBA and mirrored, with the cascodes
-(eight 25/1 units a side) in the same pattern in the row above, both rows
-in tight n-wells tied to TAIL. The lvt NMOS mirror loads are two 20/5 units
+(four 25/1 units a side) in the same pattern in the row above, both rows
+in tight n-wells tied to TAIL. The lvt NMOS mirror loads are two 8/1 units
 each, ABBA between dummies, with their degeneration resistors ABBA between
 grounded dummies, and the PMOS mirror's 10/1 units sit symmetric about the
-diode. The two 24 um Miller units stand beside the second stage, and the
+diode. The two 28 um Miller units stand beside the second stage, and the
 nulling resistor ends the resistor row.
 
 .. image:: plots/pga_string_layout.png
@@ -553,7 +553,7 @@ block's own configuration). The other blocks are not drawn, so their areas
 are estimates: twice the sum of their devices' gate, resistor body and
 capacitor areas (``scripts/device_area.py`` on the schematics), which
 leaves room for dummies, guard rings and wiring. The drawn blocks came to
-3.9 (bias), 4.2 (string), 4.4 (current DAC), 5.3 (comparator), 7.5
+3.9 (bias), 4.2 (string), 4.4 (current DAC), 5.3 (comparator), 8.3
 (OTA, whose pair and cascodes sit in wells of their own), 21 (common-mode
 amplifier) and 114 (H-bridge, whose area is its taps and wiring) times
 their device area with their wiring channels and dummy rings, so the
@@ -573,8 +573,8 @@ run of commit 95c2738).
      - 2 x 17,482
      - drawn layout
    * - pga_ota, two
-     - 2 x 3,197
-     - 2 x 24,014
+     - 2 x 2,987
+     - 2 x 24,650
      - drawn layout
    * - pga_string
      - 15,674
@@ -610,7 +610,7 @@ run of commit 95c2738).
      - routed by the stock flow
    * - total
      -
-     - about 0.373 mm2
+     - about 0.374 mm2
      - drawn and estimated
 
 Search logic

@@ -394,7 +394,7 @@ in the channel and are on the pending list.
      - serious
      - ``pga_ota_open`` loads the OTA as the channel does, reads the
        gain-bandwidth from the gain at 1 MHz and prints every crossing
-       and any rise. The mirror load is 8/1 and the cascodes 100/1, which
+       and any rise. The mirror load is 16/1 and the cascodes 100/1, which
        move the first stage's poles above the crossover, XRZ is about
        1.5 kOhm and the Miller capacitance 3.1 pF, so the gain falls
        monotonically through 0 dB once, at 20 dB a decade or more, at

@@ -181,32 +181,43 @@ Amplifier
   capacitance to D2 instead of STG1 gave under 31 deg at 0 dB; and the
   sizes nearest the old ones brought the bump to 0.1 dB under unity at
   ss_cold, one step from three crossings. The sixth attempt moved the
-  poles instead of the zero. The mirror at 8/1 puts its pole near
-  100 MHz by gm over gate capacitance. On the schematic at ff_hot, with
+  poles instead of the zero: a shorter mirror moves its pole up by its gm
+  over its gate capacitance. On the schematic at ff_hot, with
   the mirror at 8/1 and XRZ at 6 um, the phase lag beyond 90 deg at
   18 MHz was 24.6 deg with the string and demodulator as load and
   16.7 deg without; without load, quartering the cascodes' gate area
   (100/0.5) took 6.8 deg of it, halving the pair 3.1 deg, halving the
-  mirror again 1.4 deg, and 1 pF from CASC to TAIL nothing. Fix: the mirror is 8/1 (``pga_noise`` 29.3 to 34.9 nV/rtHz
-  against 40), the cascodes 100/1 with the level shift at 0.6/1 (DC gain
-  77.1 dB at ff_hot against 75; 100/0.5 gave 73.8 dB), XRZ 5.5 um
-  (about 1.5 kOhm) and two 28 um Miller plates (3.1 pF). A grid of XRZ
-  and Miller sizes on the extracted OTA showed the trade that is left:
-  a longer XRZ or a smaller capacitor raises the margin within 3 dB of
-  the 0 dB crossing at ff_hot and flattens the gain through 0 dB at
-  ss_cold (6 um and 25 um: 49.3 deg and 20.4 dB a decade; 8 um and
-  26 um: 58.8 deg and 18.3 dB a decade), so the chosen pair holds both
-  with 56.4 deg and 20.1 dB a decade. The gain now falls monotonically
+  mirror again 1.4 deg, and 1 pF from CASC to TAIL nothing. Fix: the
+  mirror is 16/1 with about 7 kOhm of degeneration (see the next entry),
+  the cascodes 100/1 with the level shift at 0.6/1 (DC gain 76.6 dB at
+  ff_hot against 75; 100/0.5 gave 73.8 dB), XRZ 5.2 um (about 1.5 kOhm)
+  and two 28 um Miller plates (3.1 pF). A grid of XRZ and Miller sizes on
+  the extracted OTA showed the trade that is left: a longer XRZ or a
+  smaller capacitor raises the margin within 3 dB of the 0 dB crossing at
+  ff_hot and flattens the gain through 0 dB at ss_cold (with the 8/1
+  mirror, 6 um and 25 um gave 49.3 deg and 20.4 dB a decade, 8 um and
+  26 um 58.8 deg and 18.3 dB a decade), so the chosen pair holds both,
+  with 56.2 deg and 20.2 dB a decade. The gain now falls monotonically
   through 0 dB once at every corner (``pga_ota_open`` on the extracted
   OTA, gain-bandwidth 12.6 MHz at ss_cold). The lower gain-bandwidth
-  raised the readout error at 1 kOhm from 1.42 % to 1.74 % at tt and
-  from 1.73 % to 2.05 % at ss_cold, and at 100 Ohm in load mode from
-  1.76 % to 2.07 % at ss_cold (``channel_tissue``, ``channel_load``), so
-  the 2 % stretch is missed at ss_cold; a run with the new mirror and
-  cascodes but the old XRZ and capacitor read 1.38 % at tt against
-  1.38 % for the old OTA, so the cost is the compensation's. A channel
-  run also took 10 % longer (158 s against 143 s at tt and 1 kOhm, side
-  by side).
+  raised the readout error at 1 kOhm from 1.42 % to 1.84 % at tt and
+  from 1.73 % to 2.11 % at ss_cold (``channel_tissue``, one run each), so
+  the 2 % stretch is missed at ss_cold; a run with the 8/1 mirror and
+  the new cascodes but the old XRZ and capacitor read 1.38 % at tt
+  against 1.38 % for the old OTA, so that cost is the compensation's.
+- **A short mirror took the follower's common-mode rejection.** With the
+  mirror at 8/1 and 10 kOhm of degeneration the readout error at 50 kOhm
+  and ff_hot, where the PGA is a follower, rose from 0.22 % to 0.68 %
+  (``channel_tissue``). The PGA at 0 dB had a gain of 1.003 at zero
+  swing and 1.010 at 0.2 V differential (ff_hot, a DC sweep of the PGA
+  alone), against 1.0007 and 1.0019 with the 40/5 mirror. The error grew
+  with a mirror of lower W/L (8/2 gave 1.011 at 0.2 V), with the smaller
+  level shift and with more degeneration, all of which take headroom
+  from the cascode on MIR, so the input's common-mode swing reached the
+  output. Fix: a 16/1 mirror (W/L 16) with 7 kOhm instead of 10 kOhm in
+  each source, which gave 1.0001 and 1.0005, and 0.11 % at 50 kOhm and
+  ff_hot; ``pga_noise`` reads 33.0 nV/rtHz (34.8 with the 8/1 mirror,
+  29.3 with the 40/5 one).
 - **The extracted OTA slowed the channel run by 41 %.** Magic's extraction
   lists every finger as a device, about 130 an OTA against 13 in the
   schematic. Fix: the OTA's netlist merges parallel fingers into one device

@@ -36,14 +36,14 @@ start_cell pga_ota
 set x_start [expr {[spines {VDD VSS IB INP INN OUT TAIL MIR STG1 CASC NB D1 D2 S3 S4 ZERO} 1.0 0.9] + 2.0}]
 
 # NMOS ROW
-# The mirror loads XM3 and XM4 are two 4/1 units each, ABBA between
+# The mirror loads XM3 and XM4 are two 8/1 units each, ABBA between
 # dummies. The standard-threshold devices follow 2 um clear of the lvt
 # implant.
 set load_units {
     a {MIR MIR S3}
     b {STG1 MIR S4}
 }
-set loads [centroid_row xm34 nfet_01v8_lvt 4 1 {a b} $load_units]
+set loads [centroid_row xm34 nfet_01v8_lvt 8 1 {a b} $load_units]
 set second {
     {xm6_1 nfet_01v8 24 0.3 OUT STG1 VSS}
     {xm6_2 nfet_01v8 24 0.3 VSS STG1 OUT}
@@ -86,13 +86,14 @@ foreach name {xcca xccb} {
 }
 
 # RESISTORS
-# XR3 and XR4 are two 20.7 um units of the 1.41 um generator each, ABBA
+# XR3 and XR4 are two 14 um units of the 1.41 um generator each, ABBA
 # between grounded dummies, so both share one centroid; XRZ follows. The
 # lower ends of a pair join on metal 1, or on metal 2 across the other pair.
 # The channel above clears both the resistors and the Miller plates.
 set resistor_pitch 2.4
-set rz_length 5.5
-set resistors [list D 20.7 VSS A 20.7 S3 B 20.7 S4 B 20.7 VSS A 20.7 VSS D 20.7 VSS Z $rz_length ZERO]
+set rz_length 5.2
+set degeneration_length 14
+set resistors [list D $degeneration_length VSS A $degeneration_length S3 B $degeneration_length S4 B $degeneration_length VSS A $degeneration_length VSS D $degeneration_length VSS Z $rz_length ZERO]
 set y_res [expr {$cap_next + 2.5}]
 set pad_low [expr {$y_res + 1.08}]
 channel res_low [expr {$cap_next + 1.0}] 1 {STG1}

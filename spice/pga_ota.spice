@@ -32,18 +32,20 @@ XM13 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=10 as=0.87 ad=0.87 ps=6.58 pd=6
 * A plain nfet_01v8 mirror set about 41 nV/rtHz of the input noise, because
 * its gm was 0.55 times the pair's and its flicker coefficient is eight times
 * the lvt pfet's. The lvt nfet has a third of that coefficient and a lower
-* VGS, and the freed headroom goes into source degeneration, which brings
-* the load's effective gm to about a fifth of the pair's. The mirror's gate
-* capacitance over that gm is a pole-zero pair in the signal path: at 40/5
-* it sat near 5 MHz and made the open-loop gain rise again above the
-* crossover, so the devices are as small as the noise row allows.
-XM3 MIR MIR S3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ 8 um2 puts the mirror's pole near 100 MHz; its flicker takes pga_noise from 29 to 35 nV/rtHz
-XM4 STG1 MIR S4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ matches XM3
+* VGS, and the freed headroom goes into source degeneration. The mirror's
+* gate capacitance over its effective gm is a pole-zero pair in the signal
+* path: at 40/5 it sat near 5 MHz and made the open-loop gain rise again
+* above the crossover, so the devices are short. At 8/1 their VGS took the
+* headroom of the cascode on MIR, and the follower's gain at 0 dB rose to
+* 1.003 (1.010 at 0.2 V of swing, ff_hot) against 1.0007 with 40/5; 16/1
+* with less degeneration brings it to 1.0001.
+XM3 MIR MIR S3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ W/L 16 for a small VGS, 16 um2 so the mirror's pole lies far above the crossover
+XM4 STG1 MIR S4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ matches XM3
 * Each degeneration resistor is two 1.41 um units in series, drawn ABBA.
-XR3A S3 R3M VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ about 10 kOhm for both units, 0.18 V at 18 uA
-XR3B R3M VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ second unit of XR3
-XR4A S4 R4M VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ matches XR3A
-XR4B R4M VSS VSS sky130_fd_pr__res_high_po_1p41 l=20.7  $ matches XR3B
+XR3A S3 R3M VSS sky130_fd_pr__res_high_po_1p41 l=14  $ about 7 kOhm for both units, 0.12 V at 18 uA, which leaves the cascode on MIR its headroom
+XR3B R3M VSS VSS sky130_fd_pr__res_high_po_1p41 l=14  $ second unit of XR3
+XR4A S4 R4M VSS sky130_fd_pr__res_high_po_1p41 l=14  $ matches XR3A
+XR4B R4M VSS VSS sky130_fd_pr__res_high_po_1p41 l=14  $ matches XR3B
 
 * SECOND STAGE
 XM6 OUT STG1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58  $ wide for gm, 0.3 um so its gate adds little to STG1 and the pole of XRZ with that node stays damped
@@ -55,7 +57,7 @@ XM6 OUT STG1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.
 * flattens the gain through 0 dB at ss_cold, where the resistor is highest
 * and the other poles lie highest. The Miller capacitance, the largest two
 * plates the kit draws, lowers the crossover until both hold.
-XRZ STG1 ZERO VSS sky130_fd_pr__res_high_po_1p41 l=5.5  $ about 1.5 kOhm, over 1/gm of XM6, so the zero is in the left half-plane and high
+XRZ STG1 ZERO VSS sky130_fd_pr__res_high_po_1p41 l=5.2  $ about 1.5 kOhm, over 1/gm of XM6, so the zero is in the left half-plane and high
 * Two units side by side beside the second stage, because the kit draws no
 * plate over 30 um.
 XCCA ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ about 1.6 pF, 3.1 pF for both, for a 12.6 MHz gain-bandwidth at ss_cold

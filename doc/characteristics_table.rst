@@ -1,4 +1,4 @@
-.. Written by scripts/characteristics_table.py from the sign-off run of commit 95c2738. Do not edit.
+.. Written by scripts/characteristics_table.py from the sign-off run of commit 5268511. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -11,16 +11,16 @@
      - Limit
      - From
    * - readout_tissue
-     - 4.21e-03
-     - 9.33e-03 to 1.42
-     - 1.73
+     - 0.033
+     - 0.033 to 1.84
+     - 2.11
      - %
      - at most 5
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - readout_load
-     - 0.0271
-     - 0.163 to 1.43
-     - 1.76
+     - 0.112
+     - 0.112 to 1.85
+     - 2.13
      - %
      - at most 5
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
@@ -95,23 +95,23 @@
      - at most 0
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - startup_current_tissue
-     - 36.4
-     - 36.4 to 36.7
-     - 36.8
+     - 36.3
+     - 36.7 to 36.7
+     - 37
      - us
      - at most 200
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - startup_current_load
      - 136
-     - 136 to 136
-     - 136
+     - 137 to 137
+     - 137
      - us
      - at most 200
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - offset_readout
-     - 1.25
-     - 1.44
-     - 1.44
+     - 1.76
+     - 1.83
+     - 1.83
      - %
      - at most 5
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
@@ -123,15 +123,15 @@
      - at most 0.05
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - injector_error
-     - 0.0773
-     - 0.0773
+     - 0.0772
+     - 0.0772
      - 0.267
      - %
      - at most 1
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - injector_mismatch
      - -0.875
-     - -0.602 to 0.43
+     - -0.601 to 0.43
      - 0.462
      - %
      - at least -1.5 at most 1.5 (3sigma of 30 samples)
@@ -179,60 +179,67 @@
      - at most 140
      - extracted layout
    * - pga_noise
-     - 29.4
+     - 33
      - 
-     - 29.4
+     - 33
      - nV/rtHz
      - at most 40
      - bias and pga_ota extracted, the rest schematic
    * - pga_phase_margin
-     - 60.8
-     - 73.3 to 81
-     - 93
+     - 65
+     - 72.7 to 81.3
+     - 89.7
      - deg
      - at least 55
      - bias and pga_ota extracted, the rest schematic
    * - pga_margin_aim
-     - 60.8
-     - 73.3 to 81
-     - 93
+     - 65
+     - 72.7 to 81.3
+     - 89.7
      - deg
      - at least 60
      - bias and pga_ota extracted, the rest schematic
    * - pga_margin_near
-     - 58.7
-     - 70.5 to 78.7
-     - 89.8
+     - 56.2
+     - 66.3 to 78.1
+     - 85.7
      - deg
      - at least 55
      - bias and pga_ota extracted, the rest schematic
    * - pga_gain_mismatch
      - 0.135
+     - 0.135
      - 0.136
-     - 0.137
      - %
      - at most 0.33 (sigma of 30 samples)
      - pga_ota extracted, the rest schematic
    * - pga_tail_margin
-     - 63.8
-     - 339
-     - 632
+     - 68.8
+     - 344
+     - 636
      - mV
      - at least 50
      - bias and pga_ota extracted, the rest schematic
    * - pga_ota_gain
-     - 80.3
-     - 82.1
-     - 82.7
+     - 76.6
+     - 79.1
+     - 80.5
      - dB
      - at least 75
      - extracted layout
    * - pga_ota_unity_gain
-     - 16.4
-     - 17.5
-     - 18.2
+     - 12.6
+     - 13.3
+     - 13.8
      - MHz
      - at least 10
+     - extracted layout
+   * - pga_ota_crossing_slope
+     - -21.6
+     - -21
+     - -20.2
+     - dB/dec
+     - at most -20
      - extracted layout
    * - pga_ota_crossings
      - 1
@@ -242,9 +249,9 @@
      - at most 1
      - extracted layout
    * - pga_ota_gain_rise
-     - 0.427
-     - 1.13
-     - 1.61
+     - 0
+     - 0
+     - 0
      - dB
      - at most 0
      - extracted layout
@@ -256,15 +263,15 @@
      - at most 0.05
      - extracted layout
    * - cm_phase_margin
-     - 57.2
-     - 64.7 to 94
-     - 96.9
+     - 56.1
+     - 63.7 to 93.3
+     - 96.4
      - deg
      - at least 55
      - bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic
    * - cm_startup
-     - 1.29
-     - 1.29 to 15.5
+     - 1.26
+     - 1.26 to 15.5
      - 17.9
      - us
      - at most 400
@@ -326,16 +333,16 @@
      - at most 3
      - extracted layout
    * - model_agreement
-     - 0.0529
-     - 0.126
-     - 0.143
+     - 0.0523
+     - 0.114
+     - 0.114
      - pp
      - at most 1
      - model, parameters from transistors (bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic)
    * - model_readout
-     - 1.26
-     - 1.44
-     - 1.82
+     - 1.78
+     - 1.85
+     - 2.2
      - %
      - at most 5
      - model, parameters from transistors (bias, cm_amp, comparator, current_dac, h_bridge and pga_ota extracted, the rest schematic)

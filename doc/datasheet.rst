@@ -11,7 +11,7 @@ divided by the nominal gain and current, and it is not trimmed.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematic or the extracted layout. Unless a line says
-otherwise, the figures are from the sign-off run of commit 95c2738 (``.ci/run``
+otherwise, the figures are from the sign-off run of commit 5268511 (``.ci/run``
 on a clean clone), in which the comparator, the bias block, the current
 DAC, the PGA's OTA, the common-mode amplifier and the H-bridge are
 simulated from their extracted layouts and every other block (the PGA's
@@ -168,10 +168,10 @@ no such state.
      - Skin current at 90 % of CODE 0 after reset release
      - Row limit
    * - tissue
-     - 36.4 to 36.8 us
+     - 36.3 to 37.0 us
      - 200 us, one chopping cycle
    * - load
-     - 136.0 to 136.4 us
+     - 136.3 to 136.9 us
      - 200 us, one chopping cycle
 
 The figures are the spread over the three corners and the rows' loads
@@ -261,7 +261,7 @@ range does, would take eleven steps, 52 cycles.
 .. image:: plots/search_tissue_7071.png
 
 One search from reset at 7.07 kOhm in tissue mode, tt, from the sign-off run
-of commit 95c2738 (``channel_tissue``, the comparator, bias block, current
+of commit 5268511 (``channel_tissue``, the comparator, bias block, current
 DAC, OTA, common-mode amplifier and bridge extracted, the rest schematic,
 the search logic co-simulated). The supply ramps up over the first
 50 us and reset is released at 100 us. The search
@@ -273,7 +273,7 @@ Electrical characteristics
 
 The worst figure of each row over the corners tt, ss_cold (ss, 1.62 V,
 -20 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
-resistors and capacitors), from the sign-off run of commit 95c2738. The
+resistors and capacitors), from the sign-off run of commit 5268511. The
 table is written by ``scripts/characteristics_table.py`` from that run's
 folders (``make datasheet-plots``), and its last column names the netlist
 of each figure. The rows bias_*, dac_*, bridge_*, pga_ota_*,
@@ -281,10 +281,8 @@ string_ratio_error, cm_amp_* and comparator_alone_trip come from the
 blocks' own configurations, on their extracted layouts alone. The OTA's
 gain-bandwidth is read from its open-loop gain at 1 MHz, into the load
 that the channel gives it (the string, its lead capacitor, the wires and
-the demodulator). The gain passes 0 dB once at every corner, but it rises
-again by up to 1.61 dB between 33 and 68 MHz, 2.65 dB under unity at
-ss_cold, which pga_ota_gain_rise does not allow, and that row is on the
-pending list.
+the demodulator). The gain falls monotonically from +3 dB on and passes
+0 dB once at every corner, at 20.2 dB a decade or more.
 
 .. include:: characteristics_table.rst
 
@@ -297,7 +295,7 @@ Points are the transistor runs at the rows' loads (comparator, bias block,
 current DAC, OTA, common-mode amplifier and bridge extracted, the rest
 schematic) and lines the model across
 both ranges with the parameters that its bench measured at the same corner,
-both from the sign-off run of commit 95c2738.
+both from the sign-off run of commit 5268511.
 
 Readout error budget
 --------------------
@@ -322,40 +320,41 @@ in the sum.
      - Mismatch, root-sum-square
      - Budget
    * - tt
-     - 1.43 % (100 Ohm, load mode)
+     - 1.85 % (100 Ohm, load mode)
      - -0.60 to 0.43 %
      - 0.41 %
      - 0.73 %
-     - 2.16 %
+     - 2.57 %
    * - ss_cold
-     - 1.76 % (100 Ohm, load mode)
+     - 2.13 % (100 Ohm, load mode)
      - -0.88 to 0.40 %
      - 0.41 %
      - 0.97 %
-     - 2.72 %
+     - 3.10 %
    * - ff_hot
-     - 1.25 % (100 Ohm, load mode)
+     - 1.77 % (100 Ohm, load mode)
      - -0.40 to 0.46 %
      - 0.40 %
      - 0.61 %
-     - 1.87 %
+     - 2.39 %
 
 The channel runs are ``channel_tissue`` and ``channel_load``, the injector
 ``injector`` with the tissue-mode CODE 0 current at the compliance extreme,
 and the gain ``pga_gain`` at 32 dB, all with the comparator, bias block,
 current DAC, OTA, common-mode amplifier and bridge extracted and the
-string schematic, in the sign-off run of commit 95c2738. Every corner
-stays within the specification's 5 %, and ff_hot within the 2 % stretch
-row, which tt misses by 0.16 points and ss_cold by 0.72 points once
-mismatch is added. The OTA's compensation, whose single crossing and
-margin within 3 dB of the crossing lowered the gain-bandwidth, raised the
-worst channel run at ss_cold from 1.49 % to 1.76 % (the run of cd7c375
-before it); the amplifier's share at 32 dB is not yet reduced, and the
-item stays on the pending list. The model's draw of 10,000 parts at each
-corner from its own samples (``model``, same run) puts the worst part at
-2.25 % (tt), 2.78 % (ss_cold) and 1.99 % (ff_hot), each over every code,
-gain and mode at the load that puts the output in the middle of the
-window.
+string schematic, in the sign-off run of commit 5268511. Every corner
+stays within the specification's 5 %, and none within the 2 % stretch
+once mismatch is added: tt by 0.57 points, ss_cold by 1.10 points and
+ff_hot by 0.39 points. The OTA's compensation for a monotonic gain and
+its margin within 3 dB of the crossing lowered the gain-bandwidth to
+12.6 MHz at ss_cold and raised the worst channel run there from 1.76 %
+to 2.13 % (against the run of 95c2738 before it, which already stood at
+1.76 % against 1.49 % for the compensation before that); the
+amplifier's share at 32 dB is not yet reduced, and the item stays on the
+pending list. The model's draw of 10,000 parts at each corner from its
+own samples (``model``, same run) puts the worst part at 2.66 % (tt),
+3.11 % (ss_cold) and 2.50 % (ff_hot), each over every code, gain and
+mode at the load that puts the output in the middle of the window.
 
 Amplifier
 ---------
@@ -364,7 +363,7 @@ Amplifier
 
 The differential loop gain of the amplifier at each gain step at tt
 (``pga_loop``, bias block and OTA extracted, the string schematic, the
-sign-off run of commit 95c2738). Each loop's margin is given at its
+sign-off run of commit 5268511). Each loop's margin is given at its
 crossing and as the least within 3 dB of it, because a flat stretch near
 0 dB would take phase that the crossing alone does not show. The worst of
 the five gain steps at each corner, from the same run:
@@ -376,28 +375,32 @@ the five gain steps at each corner, from the same run:
      - Margin at the crossing
      - Least margin within 3 dB
    * - tt
-     - 73.3 deg (8 dB)
-     - 70.5 deg (8 dB)
+     - 72.7 deg (0 dB)
+     - 66.3 deg (0 dB)
    * - ss_cold
-     - 81.6 deg (0 dB)
-     - 77.0 deg (0 dB)
+     - 78.2 deg (0 dB)
+     - 73.5 deg (0 dB)
    * - ff_hot
-     - 60.8 deg (8 dB)
-     - 58.7 deg (0 dB)
+     - 65.0 deg (8 dB)
+     - 56.2 deg (0 dB)
 
 The project's rows aim at 60 deg at the crossing and 55 deg within 3 dB,
 and the specification's limit is 55 deg at the crossing. The OTA's
-compensation is 2.3 pF of Miller capacitance with a 4.7 kOhm nulling
-resistor, which puts the zero just above the crossover, and the
-gain-bandwidth is 16.4 MHz (ss_cold) to 18.2 MHz (ff_hot). The lower
-gain-bandwidth raised the readout error at 1 kOhm and ss_cold from 1.47 %
-to 1.73 % against the compensation before it.
+compensation is 3.1 pF of Miller capacitance with a nulling resistor of
+about 1.5 kOhm, whose zero lies well above the crossover, and its
+first-stage poles (the mirror at 16/1, the cascodes at 100/1) lie above
+the crossover too, so the open-loop gain falls monotonically through
+0 dB once. The gain-bandwidth is 12.6 MHz (ss_cold) to 13.8 MHz
+(ff_hot), from the OTA's own configuration in the same run. The lower
+gain-bandwidth raised the readout error at 1 kOhm and ss_cold from
+1.73 % to 2.11 % against the compensation before it (the run of
+95c2738).
 
 .. image:: plots/pga_noise.png
 
 The amplifier's input-referred noise at 32 dB at ss and 85 C
 (``pga_noise``, .noise, bias block and OTA extracted, the string
-schematic, the sign-off run of commit 95c2738).
+schematic, the sign-off run of commit 5268511).
 
 Comparator
 ----------
@@ -406,7 +409,7 @@ Comparator
 
 The input offset of the 30 fixed-seed samples of ``comparator_offset`` at
 tt, with the comparator and the bias block extracted (the sign-off run of
-commit 95c2738). The row now samples tt, ss_cold and ff_hot, and the
+commit 5268511). The row now samples tt, ss_cold and ff_hot, and the
 largest sigma was at ff_hot.
 
 .. image:: plots/comparator_layout.png
@@ -509,7 +512,7 @@ The channel draws 551.8 uW at tt excluding the load current, against the
 specification's 600 uW (``channel_tissue`` and ``channel_load`` at every
 load, the comparator, bias block, current DAC, OTA, common-mode amplifier
 and bridge extracted, the rest schematic, the sign-off run of commit
-95c2738; 547.4 uW with the last three as schematics in the run of
+5268511; 547.4 uW with the last three as schematics in the run of
 bcd1f29). The split by block
 below comes from the bias currents of the schematics at tt, not from a
 measurement, and its sum is within 1 % of the measured total.
@@ -559,7 +562,7 @@ amplifier) and 114 (H-bridge, whose area is its taps and wiring) times
 their device area with their wiring channels and dummy rings, so the
 estimates of the other two blocks are likely low. The search logic's
 area is the routed result of the stock flow (``search_flow``, the sign-off
-run of commit 95c2738).
+run of commit 5268511).
 
 .. list-table::
    :header-rows: 1
@@ -623,7 +626,7 @@ in every channel run. Its own checks are these:
    :header-rows: 1
 
    * - Check
-     - Result (the sign-off run of commit 95c2738)
+     - Result (the sign-off run of commit 5268511)
    * - Reset test in Icarus, unknown outputs after reset
      - 0 unknown outputs over 165 samples
    * - cocotb bench around the model (``search_bench``): the six loads of

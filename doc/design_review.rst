@@ -399,9 +399,11 @@ in the channel and are on the pending list.
        1.5 kOhm and the Miller capacitance 3.1 pF, so the gain falls
        monotonically through 0 dB once, at 20 dB a decade or more, at
        every corner (design failures, amplifier).
-     - Rows pga_ota_unity_gain (from the gain at 1 MHz), pga_ota_crossings
-       and pga_ota_gain_rise in ``signoff/pga_ota.toml`` on the extracted
-       OTA at every corner.
+     - Rows pga_ota_unity_gain (from the gain at 1 MHz),
+       pga_ota_crossing_slope, pga_ota_crossings and pga_ota_gain_rise in
+       ``signoff/pga_ota.toml`` on the extracted OTA at every corner, met
+       in the clean-clone CI run of 5268511 (12.6 MHz, 20.2 dB a decade,
+       one crossing, no rise).
    * - R26
      - Within 3 dB of the PGA's crossing the phase left 52.8 deg at
        ss_cold and 53.7 deg at ff_hot, while the crossing showed 62.5 deg.
@@ -410,7 +412,8 @@ in the channel and are on the pending list.
        crossing beside the margin at it.
      - Rows pga_margin_aim (60 deg at the crossing) and pga_margin_near
        (55 deg within 3 dB) at every gain step and corner on the extracted
-       OTA, beside the locked pga_phase_margin.
+       OTA, beside the locked pga_phase_margin, met in the clean-clone CI
+       run of 5268511 (65.0 deg and 56.2 deg at worst, ff_hot).
    * - R29
      - With VDD and IREF ramped from zero over 50 us, the DAC's cascode
        bias held its zero-current state for 6.7 ms at ss_cold, and 1 kOhm
@@ -425,4 +428,6 @@ in the channel and are on the pending list.
        startup_current_load (90 % of the CODE 0 current at the skin within
        one chopping cycle of reset release, every corner and row load);
        dac_current_error and dac_unit_mismatch on the extracted DAC,
-       injector_error and injector_mismatch.
+       injector_error and injector_mismatch, all met in the clean-clone
+       CI run of 5268511 (36.3 to 37.0 us in tissue mode, 136.3 to
+       136.9 us in load mode).

@@ -114,8 +114,20 @@ Benches
   spread of this machine moves CI's figures by more than the cut. ``cm_loop`` then read its tail
   replica through ideal buffers in the same operating point instead of a
   second one (51.9589 mV against 51.9587 mV, phase margins equal), which
-  takes a sixth of each of its 63 runs. CI's CPU time stays on the pending
-  list until a run shows it within 200 core-minutes with room to spare.
+  takes a sixth of each of its 63 runs. The OTA's compensation for a
+  monotonic gain then made a channel run 10 % longer (158 s against
+  143 s at tt and 1 kOhm, side by side). The cause of the cost was in
+  the simulator: any XSPICE device, here the co-simulated logic and its
+  bridges, makes ngspice lower trtol for the whole circuit from its
+  default 7 to 1. Fix: every channel run sets ``xtrtol`` to 7, the
+  default of every deck without the logic, including the model's
+  whole-channel deck. The same run then took 102 s against 183 s side by
+  side, with a readout error of 1.7379 % against 1.7402 % and the same
+  settling time and power; at ss_cold and 100 Ohm 2.0719 % against
+  2.0737 %. ``.ci/run`` on a clean clone of 6e6949c took 140.2
+  core-minutes and 21.6 minutes, and of 5268511, with the OTA's final
+  mirror, 190.0 core-minutes and 28.1 minutes, in which benches that
+  hold no OTA took 44 to 46 % longer than in the run before.
 - **The CPU time printed zero.** ``times`` on the left of a pipe runs in a
   subshell, which has waited for no child. Fix: its output goes to a file
   from the script's own shell.
@@ -201,8 +213,10 @@ Amplifier
   through 0 dB once at every corner (``pga_ota_open`` on the extracted
   OTA, gain-bandwidth 12.6 MHz at ss_cold). The lower gain-bandwidth
   raised the readout error at 1 kOhm from 1.42 % to 1.84 % at tt and
-  from 1.73 % to 2.11 % at ss_cold (``channel_tissue``, one run each), so
-  the 2 % stretch is missed at ss_cold; a run with the 8/1 mirror and
+  from 1.73 % to 2.11 % at ss_cold (``channel_tissue``, one run each),
+  and at 100 Ohm in load mode at ss_cold from 1.76 % to 2.13 % (the
+  clean-clone CI runs of 95c2738 and 5268511), so the 2 % stretch is
+  missed at ss_cold; a run with the 8/1 mirror and
   the new cascodes but the old XRZ and capacitor read 1.38 % at tt
   against 1.38 % for the old OTA, so that cost is the compensation's.
 - **A short mirror took the follower's common-mode rejection.** With the

@@ -55,6 +55,7 @@ ROWS = [
     (CHANNEL, "pga_tail_margin"),
     ("pga_ota", "pga_ota_gain"),
     ("pga_ota", "pga_ota_unity_gain"),
+    ("pga_ota", "pga_ota_crossing_slope"),
     ("pga_ota", "pga_ota_crossings"),
     ("pga_ota", "pga_ota_gain_rise"),
     ("pga_string", "string_ratio_error"),

@@ -48,14 +48,12 @@ the logic, on the clock edge on which LOCK falls.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit
-95c2738 (2026-12-24), that is `signoff run` on each configuration in
+5268511 (2026-12-24), that is `signoff run` on each configuration in
 `signoff/`: the channel's (`signoff/hiprange_sense.toml`, kind models) over
 the corners tt, ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors)
 and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), and one of kind
-analog for each of the seven drawn blocks. The channel's and six of the
-drawn blocks' end in `SIGNOFF PASS`. The OTA's ends in `SIGNOFF OPEN`,
-because its open-loop gain rises again below unity (pga_ota_gain_rise, on
-the pending list). In every channel run the comparator, the bias block, the
+analog for each of the seven drawn blocks. The channel's and all seven
+drawn blocks' end in `SIGNOFF PASS`. In every channel run the comparator, the bias block, the
 current DAC, the PGA's OTA, the common-mode amplifier and the H-bridge are
 simulated from their extracted layouts (Magic, capacitance only), and the
 PGA's string, the demodulator and the references from their schematics,
@@ -66,27 +64,30 @@ cycles after LOCK rises, or after 52 cycles when it never locks; the run at
 100 Ohm and tt holds 40 dwells more. The readout error is taken against an
 ideal demodulation of a second copy of the bench skin model, over four
 whole cycles from the second PH rise after LOCK. The channel runs use
-reltol 1e-3 and every other bench 1e-4.
+reltol 1e-3 and every other bench 1e-4, and the channel runs keep
+ngspice's default trtol of 7, which the co-simulated logic's XSPICE
+devices would otherwise lower to 1 for the whole circuit.
 
 | Load | Mode | Settle cycles, tt (worst corner) | Readout error, tt (worst corner) | Power, tt | Skin current after reset, tt (worst corner) |
 | --- | --- | --- | --- | --- | --- |
-| 1 kOhm | tissue | 24.1 (24.1) | 1.42 % (1.73 %, ss_cold) | 551.8 uW | 36.6 us (36.6 us) |
-| 7.07 kOhm | tissue | 16.1 (16.1) | 0.19 % (0.33 %, ss_cold) | 551.8 uW | 36.4 us (36.7 us) |
-| 50 kOhm | tissue | 8.1 (8.1) | 0.01 % (0.22 %, ff_hot) | 551.7 uW | 36.7 us (36.8 us) |
-| 100 Ohm | load | 28.1 (28.1) | 1.43 % (1.76 %, ss_cold) | 551.8 uW | 136.1 us (136.3 us) |
-| 707 Ohm | load | 20.1 (20.1) | 0.21 % (0.41 %, ss_cold) | 551.8 uW | 136.2 us (136.4 us) |
-| 5 kOhm | load | 12.1 (12.1) | 0.16 % (0.33 %, ff_hot) | 551.8 uW | 136.2 us (136.4 us) |
+| 1 kOhm | tissue | 24.1 (24.1) | 1.84 % (2.11 %, ss_cold) | 551.8 uW | 36.7 us (36.7 us) |
+| 7.07 kOhm | tissue | 16.1 (16.1) | 0.27 % (0.41 %, ss_cold) | 551.8 uW | 36.7 us (36.8 us) |
+| 50 kOhm | tissue | 8.1 (8.1) | 0.03 % (0.13 %, ss_cold) | 551.8 uW | 36.7 us (37.0 us) |
+| 100 Ohm | load | 28.1 (28.1) | 1.85 % (2.13 %, ss_cold) | 551.8 uW | 136.7 us (136.7 us) |
+| 707 Ohm | load | 20.1 (20.1) | 0.40 % (0.58 %, ss_cold) | 551.8 uW | 136.7 us (136.9 us) |
+| 5 kOhm | load | 12.1 (12.1) | 0.11 % (0.24 %, ff_hot) | 551.8 uW | 136.6 us (136.6 us) |
 
 Limits: settling within 48 cycles, readout error within 5 % (stretch 2 %,
-met at every load and corner), power at most 600 uW at tt excluding the load
+met at every load and corner but 1 kOhm and 100 Ohm at ss_cold), power at most 600 uW at tt excluding the load
 current, and the skin carrying 90 % of its CODE 0 current within one
 chopping cycle (200 us) of reset release. In load mode the DAC takes the
 synchronised MODE on the third clock edge after reset release, which sets
-that figure. The OTA's new compensation, which its gain and loop margins
-needed, raised the worst readout error from 1.49 % to 1.76 %. With
-3-sigma mismatch added, the readout budget in the datasheet comes to
-2.16 % (tt), 2.72 % (ss_cold) and 1.87 % (ff_hot); tt and ss_cold are over
-the 2 % aimed at, and stay on the pending list.
+that figure. The OTA's compensation for a gain that falls through unity
+once and monotonically lowered its gain-bandwidth to 12.6 MHz at ss_cold
+and raised the worst readout error from 1.76 % to 2.13 % (1.49 % before
+the compensation of 95c2738). With 3-sigma mismatch added, the readout
+budget in the datasheet comes to 2.57 % (tt), 3.10 % (ss_cold) and
+2.39 % (ff_hot), all over the 2 % aimed at, and stays on the pending list.
 
 LOCK in these runs: in each of the 18 searches from reset at the rows'
 loads LOCK rose once and never fell (lock_falls 0), at 100 Ohm and tt it
@@ -98,13 +99,13 @@ past 0 dB where it reads 2 % below, and never rose with OVER set on a load
 
 | Row | Limit | Worst figure (where) | Netlist | Status |
 | --- | --- | --- | --- | --- |
-| pga_noise | at most 40 nV/rtHz | 29.4 nV/rtHz (ss_cold, 85 C) | bias and OTA extracted, string schematic | met (stretch 25 missed) |
-| pga_phase_margin | at least 55 deg | 60.8 deg (ff_hot, 8 dB) | bias and OTA extracted, string schematic | met |
-| cm_phase_margin | at least 55 deg | 57.2 deg (ss_cold, 0 dB, CODE 0, load mode) | channel netlist above | met |
+| pga_noise | at most 40 nV/rtHz | 33.0 nV/rtHz (ss_cold, 85 C) | bias and OTA extracted, string schematic | met (stretch 25 missed) |
+| pga_phase_margin | at least 55 deg | 65.0 deg (ff_hot, 8 dB) | bias and OTA extracted, string schematic | met |
+| cm_phase_margin | at least 55 deg | 56.1 deg (ss_cold, 0 dB, CODE 0, load mode) | channel netlist above | met |
 | cm_startup | at most 400 us | 18.0 us (ff_hot, from VDD) | channel netlist above | met |
 | comparator_offset | sigma at most 1.5 mV | 0.71 mV (ff_hot, 30 samples) | extracted layout | met |
 | comparator_noise | at most 0.4 mVrms | 0.085 mVrms (ff_hot, estimate from .noise) | extracted layout | met |
-| model_agreement | at most 1 pp | 0.143 pp (ff_hot; 0.126 tt, 0.053 ss_cold) | model against the channel netlist above | met |
+| model_agreement | at most 1 pp | 0.114 pp (tt; 0.052 ss_cold, 0.068 ff_hot) | model against the channel netlist above | met |
 | logic_bench | 0 failures | 0 (10 tests, 221 cases, 1,218 checks) | cocotb around the model | met |
 | logic_reset | 0 unknown outputs | 0 (165 samples) | Icarus | met |
 | flow_violations | 0 | 0 (routing, antenna, KLayout DRC, slew, capacitance, fanout) | stock OpenROAD flow, sky130hd | met |
@@ -118,22 +119,22 @@ Rows of the project's own configuration, kept from the design reviews:
 
 | Row | Limit | Worst figure (where) | Status |
 | --- | --- | --- | --- |
-| startup_current_tissue, startup_current_load | at most 200 us | 36.8 us, 136.4 us (every corner and row load) | met |
-| pga_margin_aim (at the crossing) | at least 60 deg | 60.8 deg (ff_hot, 8 dB) | met, by 0.8 deg |
-| pga_margin_near (within 3 dB of the crossing) | at least 55 deg | 58.7 deg (ff_hot, 0 dB) | met |
+| startup_current_tissue, startup_current_load | at most 200 us | 37.0 us, 136.9 us (every corner and row load) | met |
+| pga_margin_aim (at the crossing) | at least 60 deg | 65.0 deg (ff_hot, 8 dB) | met |
+| pga_margin_near (within 3 dB of the crossing) | at least 55 deg | 56.2 deg (ff_hot, 0 dB) | met |
 | injector_error | at most 1 % | 0.27 % (ss_cold, every code and mode) | met |
 | injector_mismatch | 3 sigma band within 1.5 % | -0.88 to 0.40 % (ss_cold; tt and ff_hot inside, 30 samples each) | met |
-| pga_gain_mismatch | sigma at most 0.33 % | 0.137 % (ss_cold, 32 dB, 30 samples a corner) | met |
-| pga_tail_margin | at least 50 mV | 63.8 mV (ss_cold) | met |
+| pga_gain_mismatch | sigma at most 0.33 % | 0.136 % (ss_cold, 32 dB, 30 samples a corner) | met |
+| pga_tail_margin | at least 50 mV | 68.8 mV (ss_cold) | met |
 | cm_tail_margin | at least 50 mV | 52.0 mV (ss_cold, common-mode amplifier extracted) | met (60 mV aimed at, pending) |
 | comparator_trip_vl, comparator_trip_vh | within 3 mV | 0.36 mV, 0.35 mV (ff_hot) | met |
-| offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 1.44 % (tt) | met |
+| offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 1.83 % (tt) | met |
 | open_over, open_lock | OVER set, LOCK low | OVER 1, LOCK 0 at every corner | met |
 | reset_current | at most 0.05 uA | 0.00004 uA (ff_hot) | met |
 | hold_lock_falls, hold_dwells | no fall, at least 40 dwells | 0 falls, 41.4 dwells (tt, 100 Ohm) | met |
 | restart rows (seven) | LOCK once, no fall, CODE 0 at 8 dB, OVER above VH | all met (ss_cold, both modes) | met |
-| model_readout (worst of 8 codes, 5 gains, both modes, model) | at most 5 % | 1.82 % (ss_cold) | met |
-| model_nominal (blocks alone, tt) | at most 5 % | 1.44 % | met |
+| model_readout (worst of 8 codes, 5 gains, both modes, model) | at most 5 % | 2.20 % (ss_cold) | met |
+| model_nominal (blocks alone, tt) | at most 5 % | 1.85 % | met |
 
 Every netlist of these rows is the channel's above, except pga_tail_margin,
 pga_gain_mismatch and the two pga_margin rows (the PGA with its OTAs
@@ -141,15 +142,15 @@ extracted) and comparator_trip (bias block and comparator extracted).
 
 Each drawn block's own configuration passes DRC in Magic and KLayout with no
 error, an LVS match and its LEF, and holds its rows on its extracted
-netlist at every corner, except the OTA's gain rise:
+netlist at every corner:
 
 | Block | Size | Row | Worst figure (limit) |
 | --- | --- | --- | --- |
 | comparator | 82.2 um by 212.3 um | comparator_alone_trip | 0.35 mV (within 3 mV) |
 | bias | 410.3 um by 48.0 um | bias_output_error, bias_reference_mismatch | 0.22 % (at most 0.5 %), sigma 0.12 % (at most 0.2 %) |
 | current_dac | 344.5 um by 457.4 um | dac_current_error, dac_unit_mismatch | 0.094 % (at most 1 %), sigma 0.18 % (at most 0.22 %) |
-| pga_ota | 158.9 um by 151.1 um | pga_ota_gain, pga_ota_unity_gain (from the gain at 1 MHz), pga_ota_crossings | 80.3 dB (at least 75), 16.4 MHz (at least 10), 1 (at most 1) |
-| pga_ota | | pga_ota_gain_rise | 1.61 dB at ss_cold (at most 0), open |
+| pga_ota | 158.9 um by 155.1 um | pga_ota_gain, pga_ota_unity_gain (from the gain at 1 MHz) | 76.6 dB (at least 75), 12.6 MHz (at least 10) |
+| pga_ota | | pga_ota_crossing_slope, pga_ota_crossings, pga_ota_gain_rise | 20.2 dB a decade falling (at least 20), 1 (at most 1), 0 dB (at most 0) |
 | pga_string | 212.3 um by 313.4 um | string_ratio_error | 0.0015 % (at most 0.05 %) |
 | cm_amp | 51.0 um by 35.9 um | cm_amp_gm, cm_amp_offset | 28.0 to 29.2 uS (22 to 38), -2.95 mV (within 5 mV) |
 | h_bridge | 56.8 um by 52.1 um | bridge_overlap, bridge_switch_drop | 1.82 to 3.15 ns (0.5 to 10 ns), 130 mV (at most 140 mV) |
@@ -163,29 +164,27 @@ search that locks on a reading above the window fails logic_bench, and the
 comparator's and the DAC's layout faults fail LVS in their analog
 configurations.
 
-That `.ci/run` took 30.5 minutes on 8 cores with nothing else running and
-209.0 core-minutes of CPU time, which `.ci/run` prints at its end from
-bash's `times`. Two runs before it on the same machine, of 0f1e885 and
-078bab7, took 29.4 and 30.6 minutes and 200.5 and 204.9 core-minutes,
-although the later ones carried cuts that left every figure the same
-(the comparator's offset bench alone took 9.6 core-minutes against
-14.6): the same channel run took up to 32 % more or 13 % less time from
-one CI run to the next. Both figures are over the 30 minutes
-and 200 core-minutes aimed at, and stay on the pending list. A channel
-run takes 2 to 4 minutes on one core beside the others, and the hold at
-100 Ohm and tt 20 minutes.
+That `.ci/run` took 28.1 minutes on 8 cores with nothing else running and
+190.0 core-minutes of CPU time, which `.ci/run` prints at its end from
+bash's `times`. The run before it, of 6e6949c, whose circuits differ
+only in the OTA's mirror, degeneration and nulling resistor, took
+21.6 minutes and 140.2 core-minutes on the same machine: benches that
+hold no OTA at all, `injector` and `comparator_trip`, took 44 % and 46 %
+longer in the later run, so this machine's speed moves CI's figures by
+that much from one run to the next. Both are within the 30 minutes and 200 core-minutes aimed at.
+A search run from reset takes 1 to 3.5 minutes on one core beside the others, and
+the hold at 100 Ohm and tt 10 to 15 minutes.
 
 The corner crossings that the sign-off corners leave out are recorded in
 `doc/crossings.rst`; they were not rerun with the newly extracted blocks,
-the start-up device or the new compensation. The complete table of rows is
+the start-up device or the OTA's present sizes. The complete table of rows is
 printed by `.ci/run`. `signoff/pending` lists what is not met or not built
 yet: the drawn string is not yet in the channel's runs (its extraction
 made a channel run 44 % longer and takes the common-mode loop under its
 limit), its ratio with wire resistance extracted is 0.053 to 0.065 %
-against its row's 0.05 %, the readout budget at tt and ss_cold is over
-the 2 % aimed at, the common-mode loop is measured in one bridge state
-only, the OTA's gain still rises below unity, and CI's time is over what
-is aimed at.
+against its row's 0.05 %, the readout budget is over the 2 % aimed at
+at every corner, and the common-mode loop is measured in one bridge
+state only.
 
 ## Using it
 

@@ -15,9 +15,10 @@ XM2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=500 l=0.5 as=145 ad=145 ps=10
 * TRACKING CASCODE
 * The lvt pair alone gives a gain near 7 (gds about 46 uS at 17 uA), so it
 * is cascoded. The cascode gate follows TAIL one lvt diode drop down, which
-* keeps the pair at about 0.13 V of VSD over the whole input range. That
-* drop is set so that the cascodes still keep 50 mV of saturation margin
-* at ff_hot with the input 140 mV under mid-supply, where TAIL is lowest.
+* keeps the pair's VSD fixed over the input range: 0.16 to 0.18 V with the
+* input 140 mV under mid-supply, where TAIL is lowest (schematic operating
+* points at the three corners). That drop is set so that the cascodes
+* still keep 50 mV of saturation margin there at ff_hot (56 mV).
 XM8 MIR CASC D1 TAIL sky130_fd_pr__pfet_01v8_lvt w=100 l=1 as=29 ad=29 ps=200.58 pd=200.58  $ L=1 for output resistance; W/L 100, since its gate on D1 over its 1/gm is a pole of the signal path, and halving it won about 3 deg at ff_hot and 0 dB
 XM9 STG1 CASC D2 TAIL sky130_fd_pr__pfet_01v8_lvt w=100 l=1 as=29 ad=29 ps=200.58 pd=200.58  $ matches XM8
 XM10 CASC CASC TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 as=0.174 ad=0.174 ps=1.78 pd=1.78  $ level shift, W/L sets the pair VSD; half of the old 1.2 with the cascodes halved
@@ -55,8 +56,8 @@ XM6 OUT STG1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.
 * loop at 0 dB keep 55 deg within 3 dB of its crossing at ff_hot. XRZ puts
 * its zero well above the crossover: a longer XRZ wins margin at ff_hot but
 * flattens the gain through 0 dB at ss_cold, where the resistor is highest
-* and the other poles lie highest. The Miller capacitance, the largest two
-* plates the kit draws, lowers the crossover until both hold.
+* and the other poles lie highest. The Miller capacitance lowers the
+* crossover until both hold.
 XRZ STG1 ZERO VSS sky130_fd_pr__res_high_po_1p41 l=5.2  $ about 1.5 kOhm, over 1/gm of XM6, so the zero is in the left half-plane and high
 * Two units side by side beside the second stage, because the kit draws no
 * plate over 30 um.

@@ -276,7 +276,9 @@ Amplifier
   left about 0.25 V across the pair and almost nothing for the cascode at
   ff_hot, where the follower error reached -2 mV. Fix: the level-shift
   device is 1.2/1, which keeps the pair near 0.13 V of VSD and every
-  cascode at least 52 mV into saturation at every corner.
+  cascode at least 52 mV into saturation at every corner. With the
+  cascodes halved to 100/1 it is 0.6/1, and the cascode on MIR keeps
+  56 mV at ff_hot with the input 140 mV under mid-supply.
 - **Gain margin of 9.3 dB at ss_cold.** A zero resistor of l = 25 to 28
   flattened the open-loop gain near 0 dB between 15 and 60 MHz and moved
   the crossover to 41 MHz. Fix: l = 22 with a slightly larger Cc, at least

@@ -173,8 +173,10 @@ hold no OTA at all, `injector` and `comparator_trip`, took 44 % and 46 %
 longer in the later run, so this machine's speed moves CI's figures by
 that much from one run to the next. Both are within the 30 minutes and 200 core-minutes aimed at. A later clean-clone run of 5633317, whose
 circuits and benches are those of 5268511 (it adds only docs and
-comments), gave the same figures in 22.3 minutes and 146.8
-core-minutes.
+comments), took 22.3 minutes and 146.8 core-minutes; every figure of
+its eight configurations was the same to the digit except start-up
+times, which moved by at most 0.4 us, and a reset current in the sixth
+digit, and every figure given here is the same.
 A search run from reset takes 1 to 3.5 minutes on one core beside the others, and
 the hold at 100 Ohm and tt 10 to 15 minutes.
 

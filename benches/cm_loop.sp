@@ -11,7 +11,7 @@
 .include ../spice/comparator.spice
 .include ../spice/channel.spice
 
-.param vdd=1.8 gain_db=16 code=0 mode=0
+.param vdd=1.8 gain_db=16 code=0 mode=0 ph_state=1
 
 * Skin at the low end of each mode's range (1 kOhm tissue, 100 Ohm load),
 * where the electrodes are most tightly tied to the bridge and DAC nodes.
@@ -23,8 +23,10 @@
 Vsupply vdd_src 0 {vdd}
 
 * LOGIC LEVELS
-* PH is held high and BYP low, so SRC drives ELP and SNK pulls on ELN.
-Vph ph 0 {vdd}
+* PH is held in one state, BYP low: with PH high SRC drives ELP and SNK
+* pulls on ELN, with PH low the other pair of bridge switches turns the
+* current round.
+Vph ph 0 {ph_state*vdd}
 Vbyp byp 0 0
 Vstb stb 0 0
 Vmode mode 0 {mode*vdd}
@@ -85,7 +87,7 @@ VV bv av dc 0 ac 1
 II 0 av dc 0 ac 0
 
 * TAIL REPLICA
-* The common-mode amplifier's tail, 8/2 with its source on ground, its gate
+* One half of the common-mode amplifier's split tail, 8/2 with its source on ground, its gate
 * and drain copied from the tail's by ideal buffers, so it loads nothing.
 * Its VDSAT is the tail's, read from the same operating point, and the
 * bench needs no device name inside the amplifier, whose extracted netlist
@@ -151,5 +153,24 @@ let phase_margin_deg = pm
 echo "loop_gain_100hz_db = $&t100"
 echo "fc_mhz = $&fc_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* NEAR THE CROSSING
+* The least margin where the loop gain lies within 3 dB of unity, over
+* every analysis point in that band and its two edges.
+if pm > -180
+  let in_band = abs(tdb) le 3
+  let margin = 180 + tph
+  let near = vecmin(margin*in_band + 1000*(1 - in_band))
+  meas ac ph_upper find tph when tdb=3 fall=last
+  meas ac ph_lower find tph when tdb=-3 fall=last
+  if 180 + ph_upper < near
+    let near = 180 + ph_upper
+  end
+  if 180 + ph_lower < near
+    let near = 180 + ph_lower
+  end
+  let phase_margin_near_deg = near
+  echo "phase_margin_near_deg = $&phase_margin_near_deg"
+end
 .endc
 .end

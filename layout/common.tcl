@@ -14,7 +14,7 @@ proc start_cell {name} {
     load $name -quiet
 }
 
-proc finish_cell {name {netlist false}} {
+proc finish_cell {name {netlist false} {lump false}} {
     select top cell
     lassign [box values] x0 y0 x1 y1
     puts [format "$name size: %.2f x %.2f um" [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
@@ -23,7 +23,7 @@ proc finish_cell {name {netlist false}} {
     gds write ../$name.gds
     lef write ../$name.lef -hide
     if {$netlist} {
-        write_netlist $name
+        write_netlist $name $lump
     }
     quit -noprompt
 }
@@ -40,7 +40,14 @@ proc finish_cell {name {netlist false}} {
 # parallel devices in its mismatch term, so its random spread is that of
 # one device of the whole width, as in the schematic, rather than that of
 # one finger. Written after the GDS and LEF, to build/layout/NAME.sim.spice.
-proc write_netlist {name} {
+#
+# With lump set, every capacitor on a node that is not a port is moved to
+# VSS at its full value on each of its nodes that is not a supply. A
+# coupling capacitor between two unit nodes of a long chain makes fill-in
+# in ngspice's matrix, and the string's 1,900 of them tripled the time of
+# each run; to ground, the coupling is counted at least as heavily as a
+# quiet neighbour gives it. Couplings between two ports are kept.
+proc write_netlist {name {lump false}} {
     cellname rename $name ${name}_drawn
     flatten $name
     load $name
@@ -59,9 +66,41 @@ proc write_netlist {name} {
     set text [read $file]
     close $file
     regsub -all -line {( M=([0-9]+))$} $text {\1 mult=\2} text
+    if {$lump} {
+        set text [lump_to_ground $text]
+    }
     set file [open ../$name.sim.spice w]
     puts -nonewline $file $text
     close $file
+}
+
+proc lump_to_ground {text} {
+    set ports [lrange [regexp -inline -line {^\.subckt .*$} $text] 0 0]
+    set ports [lrange [lindex $ports 0] 2 end]
+    set kept {}
+    set count 0
+    foreach line [split $text \n] {
+        if {![regexp {^C\S+ (\S+) (\S+) (\S+)$} $line -> node_a node_b value]} {
+            if {[string match .ends* $line]} {
+                foreach node [lsort [array names lumped]] {
+                    lappend kept "CL[incr count] $node VSS $lumped($node)f"
+                }
+            }
+            lappend kept $line
+            continue
+        }
+        if {$node_a in $ports && $node_b in $ports} {
+            lappend kept $line
+            continue
+        }
+        set femto [expr {[string map {f e-15 p e-12 a e-18} $value] * 1e15}]
+        foreach node [list $node_a $node_b] {
+            if {$node ni {VSS VDD}} {
+                set lumped($node) [expr {[info exists lumped($node)] ? $lumped($node) + $femto : $femto}]
+            }
+        }
+    }
+    return [join $kept \n]
 }
 
 # UNITS AND VIAS

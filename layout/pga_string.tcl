@@ -240,4 +240,4 @@ rect m3 [expr {$axis - 0.3}] [expr {$y_cms + 0.3}] [expr {$axis + 0.3}] [expr {$
 set spine_x(CMS) $axis
 set label_y(CMS) [expr {$y_cms + 0.6}]
 label_ports {VDD VSS OUTP OUTN FBP FBN CMS G0 G1 G2 G3 G4}
-finish_cell pga_string true
+finish_cell pga_string true true

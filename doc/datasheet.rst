@@ -482,10 +482,13 @@ mirrored under the halves.
 
 .. image:: plots/cm_amp_layout.png
 
-The common-mode amplifier (``layout/cm_amp.tcl``, 51.0 um by 35.9 um) has
-its pair as two 1/2 units a side, ABBA, its PMOS mirrors in one mirrored
-row so that the diodes and both outputs share one centroid, and its output
-sink mirror ABBA.
+The common-mode amplifier (``layout/cm_amp.tcl``, 81.0 um by 43.3 um) has
+its pair as two 1/2 units a side, ABBA, its two half tails mirrored about
+the centre of the bias row between the diode's four units, its PMOS
+mirrors in one mirrored row so that the diodes and both outputs share one
+centroid, and its output sink mirror ABBA. The four 0.35 um units of the
+degeneration between the half tails stand upright beside the rows between
+two grounded dummies.
 
 .. image:: plots/h_bridge_layout.png
 
@@ -501,9 +504,11 @@ schematic in Netgen, and has its LEF judged by sign-off's ``lef`` check
 common-mode amplifier and the bridge are simulated from their extracted
 layouts in every bench that holds them, from a flat Magic extraction with
 capacitance and with parallel fingers merged into one device with m and
-mult (``write_netlist`` in ``layout/common.tcl``). The string is simulated
-as its schematic: its own extraction made a channel run 44 % longer, which
-CI's time does not yet allow.
+mult (``write_netlist`` in ``layout/common.tcl``). From commit 4791b28 the
+string is simulated from its extraction too, in every bench that holds it,
+with the coupling on its units' own nodes lumped to ground at its full
+value, which counts it as heavily as a quiet neighbour does and takes the
+fill-in out of ngspice's matrix.
 
 Power
 -----
@@ -538,7 +543,7 @@ measurement, and its sum is within 1 % of the measured total.
      - two, each a 10 uA bias diode and two 5 uA preamplifier tails
    * - cm_amp
      - 18 uA
-     - bias diode, tail and output mirrors
+     - bias diode, two half tails and output mirrors
    * - references
      - 2.5 uA
      - 40 units of about 18 kOhm across VDD
@@ -557,7 +562,7 @@ are estimates: twice the sum of their devices' gate, resistor body and
 capacitor areas (``scripts/device_area.py`` on the schematics), which
 leaves room for dummies, guard rings and wiring. The drawn blocks came to
 3.9 (bias), 4.2 (string), 4.4 (current DAC), 5.3 (comparator), 8.3
-(OTA, whose pair and cascodes sit in wells of their own), 21 (common-mode
+(OTA, whose pair and cascodes sit in wells of their own), 13 (common-mode
 amplifier) and 114 (H-bridge, whose area is its taps and wiring) times
 their device area with their wiring channels and dummy rings, so the
 estimates of the other two blocks are likely low. The search logic's
@@ -604,8 +609,8 @@ run of commit 5268511).
      - 2,959 (56.8 um by 52.1 um)
      - drawn layout
    * - cm_amp
-     - 88
-     - 1,832 (51.0 um by 35.9 um)
+     - 263
+     - 3,523 (81.0 um by 43.3 um)
      - drawn layout
    * - search logic
      - 1,640 of cells
@@ -613,7 +618,7 @@ run of commit 5268511).
      - routed by the stock flow
    * - total
      -
-     - about 0.374 mm2
+     - about 0.376 mm2
      - drawn and estimated
 
 Search logic

@@ -374,9 +374,9 @@ Review of the drawn blocks
 --------------------------
 
 The channel with six leaves extracted was run from a supply ramp, as a
-chip starts, and its loops were read within 3 dB of their crossings. R27
-and R28, the common-mode loop with the drawn string, come with the string
-in the channel and are on the pending list.
+chip starts, and its loops were read within 3 dB of their crossings. With
+R27 and R28 the drawn string is in every channel run, so seven of the nine
+leaves are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -414,6 +414,33 @@ in the channel and are on the pending list.
        (55 deg within 3 dB) at every gain step and corner on the extracted
        OTA, beside the locked pga_phase_margin, met in the clean-clone CI
        run of 5268511 (65.0 deg and 56.2 deg at worst, ff_hot).
+   * - R27
+     - With the drawn string keyed in, the common-mode loop read 50.2 deg
+       at ss_cold, CODE 0 and 0 dB, under the 55 deg limit. The run
+       that isolated it (design failures) showed the delay of the
+       string's own distributed capacitance, 35.7 deg at the crossing,
+       and not the centre tap's.
+     - serious
+     - The common-mode amplifier's tail is split in two with about
+       86 kOhm of degeneration between the halves, which halves its gm
+       and the loop's crossover (0.33 MHz) and keeps the 5 uA it can
+       steer. The string's netlist lumps its unit nodes' coupling to
+       ground, which makes each run faster and counts the coupling fully.
+     - Rows cm_margin_aim (60 deg at the crossing) and cm_margin_near
+       (55 deg within 3 dB) at every corner, gain step, both codes, both
+       modes and both PH states, beside the locked cm_phase_margin, with
+       the string, OTA, DAC, bridge, bias block, comparator and the
+       common-mode amplifier extracted, in the clean-clone CI run of
+       4791b28.
+   * - R28
+     - ``cm_loop`` held PH high only, and the tail kept 52.0 mV over its
+       VDSAT at ss_cold.
+     - minor
+     - ``cm_loop`` takes the PH state as a parameter. Each half tail is an
+       8/2 unit at 2.5 uA under a 32/2 diode, so its VDSAT falls by a
+       third.
+     - Rows cm_margin_aim and cm_margin_near at ph_state 0 and 1, and
+       cm_tail_margin_aim (60 mV), in the clean-clone CI run of 4791b28.
    * - R29
      - With VDD and IREF ramped from zero over 50 us, the DAC's cascode
        bias held its zero-current state for 6.7 ms at ss_cold, and 1 kOhm

@@ -338,10 +338,47 @@ Injector and common-mode loop
   bias row's pattern held three units of it. Fix: the pattern.
 - **The loop bench's tail probe names a schematic device.** With the drawn
   common-mode amplifier keyed in, ``@m.xv.xcore.xcm.xmt...`` does not exist
-  and every ``cm_loop`` run gives no value. Not yet fixed: the layout key
-  stays out until the bench reads the tail from a replica device, as the
-  bias bench does.
+  and every ``cm_loop`` run gives no value. Fix: the bench reads the tail
+  from a replica device, as the bias bench does.
 
+- **The drawn string took the common-mode loop to 48.5 deg.** With the
+  string's extraction keyed into a copy of the channel's configuration,
+  ``cm_loop`` read 48.5 deg at ss_cold, CODE 0, 0 dB and load mode against
+  56.1 deg with the string's schematic. The centre tap was not the cause:
+  without its 3.7 fF the run read 48.5 deg, and without the 1.34 pF from
+  the units' own nodes to ground it read 56.1 deg. With the loop broken at
+  the amplifier's gate, the string between the amplifier outputs and the
+  centre tap lagged 35.7 deg at the 0.83 MHz crossing (27.6 deg with the
+  schematic string, whose kit model already carries the bodies'
+  capacitance). At 0 dB no lead capacitor bypasses the string, so this is
+  the worst gain. A divider of its own on the amplifier outputs took the
+  string out of the loop (82 deg at 0 dB), but at 32 dB the outputs'
+  common mode peaks 6.3 dB over the electrodes' through the lead
+  capacitor and the OTA's gate, and the loop read 33.8 deg there, and the
+  divider's xhigh_po model found a false operating point at tt. Halving
+  the amplifier's gm by its output mirrors gave 74.5 deg but halved the
+  current it can steer, which the sink's mismatch needs at CODE 7 (up to
+  2.9 uA over 30 samples at ss_cold). Fix: the tail is split in two with
+  about 86 kOhm of degeneration between the halves, which halves the gm
+  and keeps the whole 5 uA. The crossover falls to 0.33 MHz, and with
+  every leaf but the demodulator and references extracted the worst of
+  120 points (3 corners, 5 gains, 2 codes, 2 modes, both PH states) is
+  67.95 deg at the crossing and 59.4 deg within 3 dB (ss_cold, 0 dB,
+  CODE 0). The halved gm doubled the amplifier's systematic offset to
+  6.9 mV at ff_hot; mirrors of 4 um by 4 um instead of 2 by 2 bring it
+  to 4.65 mV (cm_amp_offset, 5 mV), extracted.
+- **The common-mode tail kept 52 mV.** The 5 uA tail of 8/2 left 52.0 mV
+  over its VDSAT at ss_cold, drawn. Fix: each half tail is an 8/2 unit at
+  2.5 uA under a 32/2 diode, so its VDSAT falls by a third: 69.9 mV at
+  worst over the same 120 points.
+- **The string's extraction tripled each loop run.** Its 1,933
+  couplings between unit nodes took a ``cm_loop`` run from 11 s with the
+  schematic string to 27 s. Fix: the string's netlist writer lumps every
+  capacitor on a node that is not a port to ground at its full value on
+  each side (``write_netlist`` in ``layout/common.tcl``), 3,478 fF
+  against Magic's 2,617 fF, and the run takes 9 s. Lumped, the coupling
+  counts as a quiet neighbour's, so the old loop read 41.6 deg instead of
+  48.5 deg.
 - **Injector mismatch at ss_cold.** The tissue-mode CODE 0 skin current
   read a mean of -0.50 % and a sigma of 0.465 % over 30 samples at ss_cold,
   -1.89 % at 3 sigma against the row's 1.5 % (``injector``, schematic).

@@ -13,12 +13,10 @@ Tissue mode injects 10 to 80 uApp for 1 kOhm to 50 kOhm, load mode 40 to
 analog block is hand-written SPICE on the kit's 1.8 V devices with
 `res_high_po` and `cap_mim_m3_1`, and the search logic is SystemVerilog,
 co-simulated in ngspice through `d_cosim` and Icarus. The comparator, the
-bias block, the current DAC, the PGA's OTA, the common-mode amplifier and
-the H-bridge are drawn in Magic, and every channel run simulates their
-extracted layouts. The PGA's tapped string (`pga_string`) is drawn as well
-and passes its own configuration, and the channel's runs still take it as
-its schematic, as they do the demodulator and the references, which are
-not drawn yet. Every channel run starts as a chip does, from VDD and IREF
+bias block, the current DAC, the PGA's OTA and its tapped string, the
+common-mode amplifier and the H-bridge are drawn in Magic, and every
+channel run simulates their extracted layouts. The demodulator and the
+references are not drawn yet and are simulated from their schematics. Every channel run starts as a chip does, from VDD and IREF
 ramped from zero, with reset released after the ramp.
 
 LOCK means a settled reading inside the window for the CODE and gain shown.
@@ -54,9 +52,10 @@ the corners tt, ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors)
 and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors), and one of kind
 analog for each of the seven drawn blocks. The channel's and all seven
 drawn blocks' end in `SIGNOFF PASS`. In every channel run the comparator, the bias block, the
-current DAC, the PGA's OTA, the common-mode amplifier and the H-bridge are
-simulated from their extracted layouts (Magic, capacitance only), and the
-PGA's string, the demodulator and the references from their schematics,
+current DAC, the PGA's OTA and string, the common-mode amplifier and the
+H-bridge are simulated from their extracted layouts (Magic, capacitance
+only, the string's coupling lumped to ground), and the demodulator and the
+references from their schematics,
 with junction areas and estimated wire loads; the search logic is
 co-simulated. Each channel run starts from VDD and IREF ramped from zero
 over 50 us, releases reset 50 us after the ramp, and ends 5.6 chopping

@@ -45,7 +45,11 @@ the logic, on the clock edge on which LOCK falls.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit
+The readout table, the margins of both loops and the common-mode tail
+below come from `.ci/run` on a clean clone of commit 4791b28 (2026-12-24),
+which ended with exit 0 in 25.3 minutes and 170.7 core-minutes, every
+configuration SIGNOFF PASS, with the string extracted in every channel
+run; the other figures come from one `.ci/run` on a clean clone of commit
 5268511 (2026-12-24), that is `signoff run` on each configuration in
 `signoff/`: the channel's (`signoff/hiprange_sense.toml`, kind models) over
 the corners tt, ss_cold (ss, 1.62 V, -20 C, high resistors and capacitors)
@@ -69,12 +73,12 @@ devices would otherwise lower to 1 for the whole circuit.
 
 | Load | Mode | Settle cycles, tt (worst corner) | Readout error, tt (worst corner) | Power, tt | Skin current after reset, tt (worst corner) |
 | --- | --- | --- | --- | --- | --- |
-| 1 kOhm | tissue | 24.1 (24.1) | 1.84 % (2.11 %, ss_cold) | 551.8 uW | 36.7 us (36.7 us) |
-| 7.07 kOhm | tissue | 16.1 (16.1) | 0.27 % (0.41 %, ss_cold) | 551.8 uW | 36.7 us (36.8 us) |
-| 50 kOhm | tissue | 8.1 (8.1) | 0.03 % (0.13 %, ss_cold) | 551.8 uW | 36.7 us (37.0 us) |
-| 100 Ohm | load | 28.1 (28.1) | 1.85 % (2.13 %, ss_cold) | 551.8 uW | 136.7 us (136.7 us) |
-| 707 Ohm | load | 20.1 (20.1) | 0.40 % (0.58 %, ss_cold) | 551.8 uW | 136.7 us (136.9 us) |
-| 5 kOhm | load | 12.1 (12.1) | 0.11 % (0.24 %, ff_hot) | 551.8 uW | 136.6 us (136.6 us) |
+| 1 kOhm | tissue | 24.1 (24.1) | 1.80 % (2.07 %, ss_cold) | 551.8 uW | 36.7 us (36.7 us) |
+| 7.07 kOhm | tissue | 16.1 (16.1) | 0.23 % (0.36 %, ss_cold) | 551.8 uW | 36.7 us (36.9 us) |
+| 50 kOhm | tissue | 8.1 (8.1) | 0.03 % (0.13 %, ss_cold) | 551.7 uW | 36.6 us (37.0 us) |
+| 100 Ohm | load | 28.1 (28.1) | 1.81 % (2.10 %, ss_cold) | 551.9 uW | 136.7 us (136.7 us) |
+| 707 Ohm | load | 20.1 (20.1) | 0.36 % (0.53 %, ss_cold) | 551.8 uW | 136.7 us (136.7 us) |
+| 5 kOhm | load | 12.1 (12.1) | 0.15 % (0.28 %, ff_hot) | 551.8 uW | 136.7 us (136.7 us) |
 
 Limits: settling within 48 cycles, readout error within 5 % (stretch 2 %,
 met at every load and corner but 1 kOhm and 100 Ohm at ss_cold), power at most 600 uW at tt excluding the load
@@ -99,8 +103,8 @@ past 0 dB where it reads 2 % below, and never rose with OVER set on a load
 | Row | Limit | Worst figure (where) | Netlist | Status |
 | --- | --- | --- | --- | --- |
 | pga_noise | at most 40 nV/rtHz | 33.0 nV/rtHz (ss_cold, 85 C) | bias and OTA extracted, string schematic | met (stretch 25 missed) |
-| pga_phase_margin | at least 55 deg | 65.0 deg (ff_hot, 8 dB) | bias and OTA extracted, string schematic | met |
-| cm_phase_margin | at least 55 deg | 56.1 deg (ss_cold, 0 dB, CODE 0, load mode) | channel netlist above | met |
+| pga_phase_margin | at least 55 deg | 62.9 deg (ff_hot, 8 dB) | bias, OTA and string extracted | met |
+| cm_phase_margin | at least 55 deg | 67.95 deg (ss_cold, 0 dB, CODE 0, load mode) | channel netlist above | met |
 | cm_startup | at most 400 us | 18.0 us (ff_hot, from VDD) | channel netlist above | met |
 | comparator_offset | sigma at most 1.5 mV | 0.71 mV (ff_hot, 30 samples) | extracted layout | met |
 | comparator_noise | at most 0.4 mVrms | 0.085 mVrms (ff_hot, estimate from .noise) | extracted layout | met |
@@ -119,13 +123,14 @@ Rows of the project's own configuration, kept from the design reviews:
 | Row | Limit | Worst figure (where) | Status |
 | --- | --- | --- | --- |
 | startup_current_tissue, startup_current_load | at most 200 us | 37.0 us, 136.9 us (every corner and row load) | met |
-| pga_margin_aim (at the crossing) | at least 60 deg | 65.0 deg (ff_hot, 8 dB) | met |
-| pga_margin_near (within 3 dB of the crossing) | at least 55 deg | 56.2 deg (ff_hot, 0 dB) | met |
+| pga_margin_aim (at the crossing) | at least 60 deg | 62.9 deg (ff_hot, 8 dB, string extracted) | met |
+| pga_margin_near (within 3 dB of the crossing) | at least 55 deg | 55.6 deg (ff_hot, 0 dB, string extracted) | met |
+| cm_margin_aim, cm_margin_near (both PH states) | at least 60 deg, 55 deg | 67.95 deg, 59.4 deg (ss_cold, 0 dB, CODE 0, load mode) | met |
 | injector_error | at most 1 % | 0.27 % (ss_cold, every code and mode) | met |
 | injector_mismatch | 3 sigma band within 1.5 % | -0.88 to 0.40 % (ss_cold; tt and ff_hot inside, 30 samples each) | met |
 | pga_gain_mismatch | sigma at most 0.33 % | 0.136 % (ss_cold, 32 dB, 30 samples a corner) | met |
 | pga_tail_margin | at least 50 mV | 68.8 mV (ss_cold) | met |
-| cm_tail_margin | at least 50 mV | 52.0 mV (ss_cold, common-mode amplifier extracted) | met (60 mV aimed at, pending) |
+| cm_tail_margin, cm_tail_margin_aim | at least 50 mV, 60 mV | 69.9 mV (ss_cold, common-mode amplifier extracted) | met |
 | comparator_trip_vl, comparator_trip_vh | within 3 mV | 0.36 mV, 0.35 mV (ff_hot) | met |
 | offset_readout (4 mV amplifier offset, 1 kOhm, 32 dB) | at most 5 % | 1.83 % (tt) | met |
 | open_over, open_lock | OVER set, LOCK low | OVER 1, LOCK 0 at every corner | met |

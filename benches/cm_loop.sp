@@ -87,8 +87,9 @@ VV bv av dc 0 ac 1
 II 0 av dc 0 ac 0
 
 * TAIL REPLICA
-* One half of the common-mode amplifier's split tail, 8/2 with its source on ground, its gate
-* and drain copied from the tail's by ideal buffers, so it loads nothing.
+* One half of the common-mode amplifier's split tail, 8/2 with its source
+* on ground, its gate and drain copied from the tail's by ideal buffers, so
+* it loads nothing.
 * Its VDSAT is the tail's, read from the same operating point, and the
 * bench needs no device name inside the amplifier, whose extracted netlist
 * has none.

@@ -74,9 +74,10 @@ proc write_netlist {name {lump false}} {
     close $file
 }
 
+# Magic writes each node's capacitance to the substrate with a trailing
+# FLOATING comment; those already end on VSS and are kept as written.
 proc lump_to_ground {text} {
-    set ports [lrange [regexp -inline -line {^\.subckt .*$} $text] 0 0]
-    set ports [lrange [lindex $ports 0] 2 end]
+    regexp -line {^\.subckt \S+ (.*)$} $text -> ports
     set kept {}
     set count 0
     foreach line [split $text \n] {

@@ -253,7 +253,8 @@ let power_uw = 1e6*vdd_v*(-supply_area - load_area)/span
 echo "power_uw = $&power_uw"
 
 * CURRENT IN RESET
-* The bridge bypasses the skin while reset is held, so no DC flows through it.
+* Once VDD and IREF have settled, the bridge bypasses the skin while reset is
+* held, so no DC flows through it. The mean starts 150 us after the ramp.
 if trst ge 300u
   meas tran reset_area integ load_abs from=200u to=trst
   let reset_current_ua = 1e6*reset_area/(trst - 200u)

@@ -94,6 +94,11 @@ Operating conditions
      - 40 to 320 uApp in 40 uApp steps, loads of 100 Ohm to 5 kOhm
    * - Gain
      - 0, 8, 16, 24 and 32 dB
+   * - Electrode load
+     - the skin between ELP and ELN, and 2 pF from each electrode to
+       ground (pad and lead), as in every channel run and loop bench. The
+       common-mode loop's margins are given with it; with no capacitance
+       on the electrodes the loop is unstable at ss_cold.
 
 Ports
 -----
@@ -115,9 +120,9 @@ Ports
      - 20 kHz clock
    * - RSTN
      - input
-     - reset, active low. While it is low the H-bridge closes all four
-       switches, so no current flows through the skin. Release it away from
-       a rising CLK edge.
+     - reset, active low. Once VDD and IREF have settled, while RSTN is
+       low the H-bridge closes all four switches, so no current flows
+       through the skin. Release it away from a rising CLK edge.
    * - MODE
      - input
      - 0 tissue, 1 load. It is synchronised, and a change restarts the

@@ -458,3 +458,10 @@ leaves are extracted.
        injector_error and injector_mismatch, all met in the clean-clone
        CI run of 5268511 (36.3 to 37.0 us in tissue mode, 136.3 to
        136.9 us in load mode).
+   * - R30
+     - The documents' electrode load, the skin alone, leaves the
+       common-mode loop unstable at ss_cold; the reset claim holds only
+       after the supply settles.
+     - minor
+     - 2 pF per electrode stated; reset claim narrowed.
+     - Rows cm_margin_near and reset_current, as run.

@@ -61,10 +61,12 @@ H-bridge are simulated from their extracted layouts (Magic, capacitance
 only, the string's coupling lumped to ground), and the demodulator and the
 references from their schematics,
 with junction areas and estimated wire loads; the search logic is
-co-simulated. Each channel run starts from VDD and IREF ramped from zero
-over 50 us, releases reset 50 us after the ramp, and ends 5.6 chopping
-cycles after LOCK rises, or after 52 cycles when it never locks; the run at
-100 Ohm and tt holds 40 dwells more. The readout error is taken against an
+co-simulated. In these runs, as in every loop bench, the skin model lies
+between ELP and ELN with 2 pF from each electrode to ground. Each channel
+run starts from VDD and IREF ramped from zero over 50 us, releases reset
+50 us after the ramp, and ends 5.6 chopping cycles after LOCK rises, or
+after 52 cycles when it never locks; the run at 100 Ohm and tt holds 40
+dwells more. The readout error is taken against an
 ideal demodulation of a second copy of the bench skin model, over four
 whole cycles from the second PH rise after LOCK. The channel runs use
 reltol 1e-3 and every other bench 1e-4, and the channel runs keep

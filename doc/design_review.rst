@@ -460,8 +460,8 @@ leaves are extracted.
        136.9 us in load mode).
    * - R30
      - The documents' electrode load, the skin alone, leaves the
-       common-mode loop unstable at ss_cold; the reset claim holds only
-       after the supply settles.
+       common-mode loop unstable at ss_cold; the reset claim needs a
+       settled supply.
      - minor
      - 2 pF per electrode stated; reset claim narrowed.
-     - Rows cm_margin_near and reset_current, as run.
+     - cm_margin_near and reset_current, clean-clone CI run of a1a26e7.

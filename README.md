@@ -195,8 +195,8 @@ yet: the drawn string's ratio with wire resistance extracted is 0.053 to
 mismatch is over the 2 % aimed at at every corner.
 
 The latest `.ci/run`, on a clean clone of commit a1a26e7 (2026-12-25),
-whose circuits and benches are those of 4791b28 (it changes only docs and
-one bench comment), ended with exit 0 in 24.1 minutes and 161.2
+whose circuits are those of 4791b28 (since then only docs, comments and
+the reading of the string's ports in `layout/common.tcl` changed), ended with exit 0 in 24.1 minutes and 161.2
 core-minutes on 8 cores, with all eight configurations `SIGNOFF PASS`.
 Its readout errors (2.07 % and 2.10 % at worst), common-mode margins
 (67.95 deg and 59.4 deg), PGA margins and reset current (0.00004 uA) are
